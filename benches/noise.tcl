@@ -1,0 +1,61 @@
+#!/usr/bin/env tclsh
+# Output noise from 10 Hz to 10 kHz at the 6 kHz setting: a .noise estimate on the held circuit.
+
+source [file join [file dirname [info script]] .. tcl bench.tcl]
+
+# blocks by instance path, for the shares
+set groups {
+    cells  {xdut.xcore.xgm xdut.xcmfb}
+    front  {xdut.xfront xdut.xbias}
+    pump   {xdut.xcore.xpump xdut.xcore.xclock}
+}
+
+if {[catch {
+    bench::open_held noise
+    set setting [bench::find_held_setting 6000.0]
+    set file [file join $bench::folder noise.raw]
+    session::send "set sqrnoise"
+    session::send "noise v(outp,outn) ipd dec 20 10 10k 1"
+    session::send "setplot noise2"
+    session::send "write $file all"
+    set plot [meas::read_raw $file]
+    session::stop
+} message]} {
+    session::stop
+    puts stderr "noise: $message"
+    exit 1
+}
+
+# CONTRIBUTIONS
+set total [lindex [meas::vector $plot onoise_total] 0]
+set shares {cells 0.0 front 0.0 pump 0.0 other 0.0}
+set wrong {}
+foreach name [dict get $plot names] {
+    if {![regexp {^onoise_total\.m\.(.*)\.msky130_fd_pr__(\w+)$} $name -> device model]
+        && ![regexp {^onoise_total_(x[^_]*\S*?)$} $name -> device]} continue
+    set value [lindex [dict get $plot data $name] 0]
+    if {$value < 0 || $value != $value} { lappend wrong "$device $value" }
+    set group other
+    dict for {key prefixes} $groups {
+        foreach prefix $prefixes {
+            if {[string match -nocase $prefix* $device]} { set group $key }
+        }
+    }
+    dict set shares $group [expr {[dict get $shares $group] + $value}]
+    if {[string match -nocase *g5v0d10v5* $name]} {
+        bench::note "5 V device $device: [format %.3g [expr {1e6 * sqrt(abs($value))}]] uV [expr {$value < 0 ? {(negative)} : {}}]"
+    }
+}
+if {[llength $wrong]} {
+    puts stderr "noise: negative or nan contributions: [join $wrong {; }]"
+    exit 1
+}
+
+# FIGURES
+bench::figure vn_uv [expr {1e6 * sqrt($total)}]
+dict for {group value} $shares {
+    bench::figure vn_${group}_uv [expr {1e6 * sqrt($value)}]
+}
+bench::figure vgate_v [dict get $setting vgate]
+bench::figure fc_set_khz [expr {[dict get $setting fc] / 1000.0}]
+bench::note "a .noise estimate on the held circuit: the doubler's own noise and ripple are left out"

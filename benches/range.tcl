@@ -1,0 +1,30 @@
+#!/usr/bin/env tclsh
+# Tuning range: corner and Q at vtune = 0 and vtune = VDD, doubler running.
+
+source [file join [file dirname [info script]] .. tcl bench.tcl]
+
+if {[catch {
+    bench::open_deck range ""
+    set low [bench::two_tone 0.0 {2000 5000} 0.25e-6 0.5e-3 1e-3]
+    set high [bench::two_tone $bench::vdd {4000 11000} 0.25e-6 0.5e-3 1e-3]
+    session::stop
+} message]} {
+    session::stop
+    puts stderr "range: $message"
+    exit 1
+}
+
+# FIGURES
+bench::figure fc_lo_khz [expr {[dict get $low fc] / 1000.0}]
+bench::figure q_lo [dict get $low q]
+bench::figure fc_hi_khz [expr {[dict get $high fc] / 1000.0}]
+bench::figure q_hi [dict get $high q]
+bench::figure h0_lo [dict get $low h0]
+bench::figure h0_hi [dict get $high h0]
+foreach end {low high} {
+    set run [set $end]
+    bench::figure v1_cm_mv [expr {1000 * [dict get $run v1_cm]}]
+    bench::figure vout_cm_mv [expr {1000 * [dict get $run vout_cm]}]
+    bench::figure cm_diff_mv [expr {1000 * abs([dict get $run v1_cm] - [dict get $run vout_cm])}]
+    bench::note "$end end: fit misfit [format %.2g [dict get $run misfit]] of a0"
+}

@@ -1,0 +1,56 @@
+#!/usr/bin/env tclsh
+# THD and clock spur at 200 mV peak differential output, 2 kHz, at the 6 kHz setting.
+
+source [file join [file dirname [info script]] .. tcl bench.tcl]
+
+set fullScale 0.2
+set tone 2000.0
+set largest 2.4e-6
+
+# Puts the whole tone on ipd while it fits in the photodiode range (0.1 to 5 uA about
+# 2.5 uA), and only the rest in antiphase on iset.
+proc drive {amplitude} {
+    upvar largest largest
+    set onPd [expr {min($amplitude, $largest)}]
+    set onSet [expr {$amplitude - $onPd}]
+    return [list $onPd $onSet]
+}
+
+if {[catch {
+    bench::open_deck thd ""
+    set setting [bench::find_setting 6000.0]
+    set vtune [dict get $setting vtune]
+    set amplitude [expr {$fullScale / [dict get $setting z1]}]
+
+    for {set attempt 1} {$attempt <= 2} {incr attempt} {
+        lassign [drive $amplitude] onPd onSet
+        bench::set_parameters [list vtune_set $vtune tone1 $onPd freq1 $tone tone2 0 counter1 $onSet]
+        set plot [bench::transient 2.5e-3 0.5e-3 {v(outp) v(outn)}]
+        set times [meas::vector $plot time]
+        set out [bench::difference $plot v(outp) v(outn)]
+        set harmonics [lmap k {1 2 3 4 5 6 7 8 9} {expr {$k * $tone}}]
+        set lines [lmap line [meas::dft $times $out $harmonics 0.5e-3 2.5e-3] {meas::magnitude $line}]
+        set fundamental [lindex $lines 0]
+        if {abs($fundamental / $fullScale - 1) <= 0.02} break
+        set amplitude [expr {$amplitude * $fullScale / $fundamental}]
+    }
+    if {abs($fundamental / $fullScale - 1) > 0.02} {
+        error "the fundamental is [format %.1f [expr {1000 * $fundamental}]] mV, not 200 mV within 2%"
+    }
+    set clock [lmap k {1 2 3 4} {expr {$k * 500e3}}]
+    set spurs [lmap line [meas::dft $times $out $clock 0.5e-3 2.5e-3] {meas::magnitude $line}]
+    session::stop
+} message]} {
+    session::stop
+    puts stderr "thd: $message"
+    exit 1
+}
+
+# FIGURES
+bench::figure thd_db [meas::thd $lines]
+bench::figure spur_dbc [meas::spur $spurs $fullScale]
+bench::figure fund_mv [expr {1000 * $fundamental}]
+bench::figure vtune_v $vtune
+bench::figure fc_set_khz [expr {[dict get $setting fc] / 1000.0}]
+bench::figure ipd_tone_ua [expr {1e6 * $onPd}]
+bench::figure iset_tone_ua [expr {1e6 * $onSet}]

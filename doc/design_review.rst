@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it. They worked concrete cases through it by hand against the kit's model files and reported only faults that they could show. The plan was fixed before design work started. A second reading of the plan and the specification later added cases C1 to C4. Each row names the test or run that covers it. Rows whose part comes later stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold and 1.35 V, a common mode of VDD - 0.55 V puts the follower sources (X) at 0.17 V, swinging to 0.09 V. The X sinks leave saturation, gm_fb alone gives -23 to -36 dB of THD, and the sinks' conductance lifts the low corner to 4 to 5.6 kHz.
+     - blocker
+     - vcm = VDD - 0.5 V, so X is 0.40 V at tt and 0.22 V at ss_cold. X sinks at a Vdsat of 0.12 V or less. Low-threshold p-channel feedback and mirrors.
+     - Rows gm_x_typ and gm_sink_margin (gmdc bench, every corner); thd and fc_low at ss_cold.
+   * - R2
+     - At vtune = VDD the corner is 11 to 23 kHz and the TIA pole 77 to 134 kHz. A second-order fit of the whole channel reads f0 9 to 10% low and Q up to 0.86, and moves the corner by -6 to +5%.
+     - major
+     - f0 and Q are fitted to (outp - outn)/(vtp - vtn) from the same transient, so the TIA response divides out.
+     - range bench; Tcl test fit-real-pole-divided-out.
+   * - R3
+     - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so .noise of the triode reads low (a false pass) or nan.
+     - major
+     - The noise bench lists every 5 V device's contribution and fails on a negative or nan one. Where that happens, the triode's thermal noise is taken as 4kT R_on at its cell's input, and the report says so.
+     - noise bench at every corner.
+   * - R4
+     - At vtune = 0 the overdrive is 0.13 to 0.25 V and gm 0.36 to 0.53 uS. Plain mirrors load v1 with about 130 nS, so Q falls to 0.50 to 0.55, and a model with Q = 0.707 misses model_fc.
+     - major
+     - Cascoded p-mirror outputs and CMFB sinks, for 25 MOhm or more per side on v1 and vout. The node conductance is measured and carried in the model.
+     - Rows node_g_v1 and node_g_vout (nodes bench); q_low at every corner.
+   * - R5
+     - At vtune = 0, X follows its cell's input common mode, so 10 mV between the common modes of v1 and vout moves Q by 2.4 to 4.3%. Identical CMFB cells on nodes with four branches and one leave that much.
+     - major
+     - Each CMFB sinks its own node's DC current and senses with 10 uS or more from a fixed bias. The range bench prints both common modes.
+     - Row cm_match (range bench, both tuning ends).
+   * - R6
+     - The settle run has only DC inputs, so it cannot check the 6 kHz setting to 2%, and the check asked of it could never pass.
+     - major
+     - The search's last two-tone run, within 1% of 6 kHz, is the check, and the main run reuses its vtune.
+     - Row setting_6k (thd bench); Tcl tests search-tuning-law and search-out-of-range.
+   * - R7
+     - nfet_g5v0d10v5 and nfet_01v8 bins end at L = 20.2 um, so a W/L of 1/60 triode has no model as one device. A planted fault that doubles a 12.6 um segment crashes ngspice, which is no catch.
+     - minor
+     - Every long device is a chain of segments of 8 um or less. The planted triode fault doubles the segment count.
+     - The netlists; the fault entry comes with the planted faults (pending).
+   * - R8
+     - When en falls, vgate stays at up to 3.3 V on its hold capacitor and the outputs float, so the settle bench starts from an undefined state.
+     - minor
+     - en reaches the doubler, which parks vgate through a 5 V device, and the CMFB cells, which park the integrator nodes. The settle bench starts parked and enables twice.
+     - settle bench, second enable edge; pump bench.
+   * - R9
+     - Offset is bias-current mismatch over G. At the 3 kHz end the filter alone gives 0.66 uA at 3 sigma against 0.4 uA. Measured at vtune = VDD, where G is three times larger, the row would pass falsely at 0.11 uA.
+     - blocker
+     - Offset is measured at the 3 kHz setting. Bias current per branch about twice the peak signal current, and stated bias-device areas.
+     - offset bench at the 3 kHz setting.
+   * - R10
+     - Flicker noise of the cells' bias devices was not budgeted: about 130 uV at tt and 185 uV at ff_cold with 50 um2 of gate, and 250 uV with natural 11 um2 devices.
+     - major
+     - Flicker is in the noise budget, with 50 um2 of gate or more on p-channel bias devices and 200 um2 on the CMFB's n-channel sinks.
+     - noise bench at every corner, with the cells' share (stretch row noise_cells).
+   * - R11
+     - Each 6 kHz search repeats both tuning-end transients, the vtune = 0 run needs about 2.3 ms, and every run pays the kit load. The total is 150 to 170 CPU-minutes, not 95.
+     - minor
+     - Searches start from the tuning law, a command bench keeps one ngspice session, and noise and offset search by AC on the held circuit.
+     - CI time, recorded with each landing.
+   * - R12
+     - Cells at -40 dB and TIAs at -46 dB add coherently to -36.5 dB, and a full-scale biquad step needs w0 t = 6.6 (175 us) against a 150 us line.
+     - minor
+     - Cells -46 dB, TIAs -50 dB. Settling lines of bias 20, doubler 60, common mode 40 and biquad 180 us.
+     - thd and settle rows.
+   * - C1
+     - No bench takes the rows on the extracted core. A clock wire coupling 17 fF more to outp than to outn puts 0.2 mV at 500 kHz on the output, the whole spur limit, and the schematic with estimated wire loads cannot show it. Corner, Q, THD and settling have the same gap.
+     - major
+     - The core's analog configuration runs the range, thd and settle benches on the whole channel with the extracted core, at all four corners, to the same limits.
+     - Comes with the core layout (pending).
+   * - C2
+     - A settle run of 0.6 ms holds an enabled period shorter than 300 us, and its final value is taken from that period's end, so a slow tail passes.
+     - major
+     - Each enabled period lasts 1.2 ms. The final value is the mean of the last 100 us, and the bench fails if the output still drifts there.
+     - settle bench; Tcl tests settle-never-settles and drift-slope.
+   * - C3
+     - The THD drive keeps Ipd + Iset constant, so the servo has nothing to correct. With a slow servo, a tone on ipd alone moves gm_in's common mode and gives a second harmonic near -30 dB.
+     - major
+     - The tone is on ipd with iset steady. Only what 0.1 to 5 uA cannot give is added in antiphase on iset.
+     - thd bench (figures ipd_tone_ua and iset_tone_ua).
+   * - C4
+     - The TIA's output device carries its bias plus the photocurrent, so at 0.1 uA its pole is lower and a loop with 65 degrees at 2.5 uA keeps only about 50.
+     - major
+     - tia_pm and servo_pm are taken with ipd and iset at 0.1 and 5 uA, in all four combinations, and the worst is judged.
+     - stab bench.

@@ -1,0 +1,188 @@
+package provide bench 1.0
+
+# Helpers shared by the command benches: the deck around the whole channel, the
+# two-tone run, and the searches for a corner frequency.
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable folder
+    variable vdd
+    variable raw 0
+    variable last {}
+}
+
+source [file join $bench::root tcl meas.tcl]
+source [file join $bench::root tcl session.tcl]
+
+proc bench::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Writes the deck (models, cells, levels, fixture and extra lines) and starts ngspice on it.
+proc bench::open_deck {name extra} {
+    variable root
+    variable folder
+    variable vdd
+    set folder [setting SIGNOFF_DIR]
+    set vdd [setting SIGNOFF_VDD]
+    set deck [file join $folder $name.cir]
+    set channel [open $deck w]
+    puts $channel "* heilo $name bench at [setting SIGNOFF_CORNER]"
+    puts $channel ".include [setting SIGNOFF_HEADER]"
+    puts $channel ".include [setting SIGNOFF_NETLIST]"
+    foreach level {heilo_front heilo_core heilo} {
+        puts $channel ".include [file join $root spice $level.spice]"
+    }
+    puts $channel ".include [file join $root benches fixture.cir]"
+    puts $channel $extra
+    puts $channel ".end"
+    close $channel
+    session::start $deck [file join $folder $name.ngspice.log]
+    return $deck
+}
+
+proc bench::figure {name value} {
+    if {![string is double -strict $value] || $value != $value} {
+        error "figure $name is not a number: $value"
+    }
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc bench::note {text} {
+    puts "note: $text"
+}
+
+proc bench::set_parameters {pairs} {
+    set words {}
+    foreach {name value} $pairs {
+        session::send "alterparam $name=$value"
+    }
+    session::send reset
+}
+
+# Runs a transient and returns the raw plot of the saved vectors from a little before start.
+proc bench::transient {stop start vectors} {
+    variable folder
+    variable raw
+    incr raw
+    set start [expr {max(0.0, $start - 2e-6)}]
+    set file [file join $folder run$raw.raw]
+    file delete -force $file
+    session::send "save [join $vectors]"
+    session::send "tran 50n $stop $start 50n"
+    session::send "write $file [join $vectors]"
+    set plot [meas::read_raw $file]
+    if {[dict get $plot plot] ne "Transient Analysis"} {
+        error "expected a transient plot in $file, found [dict get $plot plot]"
+    }
+    return $plot
+}
+
+# Differences of two vectors of a plot.
+proc bench::difference {plot a b} {
+    return [lmap x [meas::vector $plot $a] y [meas::vector $plot $b] {expr {$x - $y}}]
+}
+
+proc bench::average {plot a b} {
+    return [lmap x [meas::vector $plot $a] y [meas::vector $plot $b] {expr {0.5 * ($x + $y)}}]
+}
+
+# TWO-TONE RUN
+
+# Tones of equal amplitude on ipd at two frequencies. The corner and Q come from a
+# second-order fit of (outp - outn) / (vtp - vtn), so the TIA response divides out.
+# Returns a dict with the fit, the transimpedance at each tone and the common modes.
+proc bench::two_tone {vtune tones amplitude settle window} {
+    lassign $tones f1 f2
+    set_parameters [list vtune_set $vtune tone1 $amplitude freq1 $f1 tone2 $amplitude freq2 $f2 counter1 0]
+    set plot [transient [expr {$settle + $window}] $settle \
+        {v(outp) v(outn) v(xdut.vtp) v(xdut.vtn) v(xdut.v1p) v(xdut.v1n)}]
+    set times [meas::vector $plot time]
+    set out [difference $plot v(outp) v(outn)]
+    set in [difference $plot v(xdut.vtp) v(xdut.vtn)]
+    set stop [expr {$settle + $window}]
+    set outLines [meas::dft $times $out $tones $settle $stop]
+    set inLines [meas::dft $times $in $tones $settle $stop]
+    set fit [meas::fit_biquad $f1 [meas::ratio [lindex $outLines 0] [lindex $inLines 0]] \
+        $f2 [meas::ratio [lindex $outLines 1] [lindex $inLines 1]]]
+    dict set fit z1 [expr {[meas::magnitude [lindex $outLines 0]] / $amplitude}]
+    dict set fit v1_cm [meas::mean [average $plot v(xdut.v1p) v(xdut.v1n)]]
+    dict set fit vout_cm [meas::mean [average $plot v(outp) v(outn)]]
+    dict set fit vtune $vtune
+    return $fit
+}
+
+# SEARCHES
+
+# vtune for a corner of target Hz with the doubler running, by secant from the tuning law.
+# The last two-tone run is the check of the setting; its results are returned.
+proc bench::find_setting {target} {
+    variable vdd
+    variable last
+    set last {}
+
+    # tuning law: the corner grows with the triode overdrive, about 0.15 V + vtune
+    set law [expr {$target / 6000.0}]
+    set start [expr {min($vdd, max(0.0, 0.6 * $law - 0.15))}]
+    set slope [expr {$target / (0.15 + $start)}]
+    set found [meas::search [list bench::corner_at $target] $target $start $slope 0.0 $vdd 0.01 6]
+    note "setting search for [expr {$target / 1000.0}] kHz: [llength [dict get $found history]] runs, vtune and corner [dict get $found history]"
+    return $last
+}
+
+proc bench::corner_at {target vtune} {
+    variable last
+    set last [two_tone $vtune {2000 5000} 0.25e-6 0.5e-3 1e-3]
+    return [dict get $last fc]
+}
+
+# HELD CIRCUIT
+
+# The clock stands still and vgate is set through its probe pin, so the circuit has an
+# operating point for .ac, .noise and .dc. The doubler's own noise and ripple are left out.
+proc bench::open_held {name} {
+    variable vdd
+    open_deck $name ".param vgate_set=[expr {$vdd + 0.3}]\nvhold vgate 0 {vgate_set}"
+    set_parameters {clock_on 0 ac_pd 1}
+}
+
+proc bench::held_fit {vgate} {
+    variable folder
+    variable raw
+    incr raw
+    set file [file join $folder run$raw.raw]
+    session::send "alter vhold dc=$vgate"
+    session::send "ac lin 2 2000 5000"
+    session::send "write $file v(outp) v(outn) v(xdut.vtp) v(xdut.vtn)"
+    set plot [meas::read_raw $file]
+    set h {}
+    foreach p [meas::vector $plot v(outp)] n [meas::vector $plot v(outn)] \
+        tp [meas::vector $plot v(xdut.vtp)] tn [meas::vector $plot v(xdut.vtn)] {
+        set out [list [expr {[lindex $p 0] - [lindex $n 0]}] [expr {[lindex $p 1] - [lindex $n 1]}]]
+        set in [list [expr {[lindex $tp 0] - [lindex $tn 0]}] [expr {[lindex $tp 1] - [lindex $tn 1]}]]
+        lappend h [meas::ratio $out $in]
+    }
+    set fit [meas::fit_biquad 2000 [lindex $h 0] 5000 [lindex $h 1]]
+    dict set fit vgate $vgate
+    return $fit
+}
+
+# vgate for a corner of target Hz on the held circuit, by secant from the tuning law.
+proc bench::find_held_setting {target} {
+    variable vdd
+    variable last
+    set start [expr {$vdd + min($vdd, max(0.0, 0.6 * $target / 6000.0 - 0.15))}]
+    set slope [expr {$target / (0.15 + $start - $vdd)}]
+    set found [meas::search [list bench::held_corner_at] $target $start $slope $vdd [expr {2 * $vdd}] 0.01 8]
+    note "held setting search for [expr {$target / 1000.0}] kHz: vgate and corner [dict get $found history]"
+    return $last
+}
+
+proc bench::held_corner_at {vgate} {
+    variable last
+    set last [held_fit $vgate]
+    return [dict get $last fc]
+}

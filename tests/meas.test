@@ -1,0 +1,281 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl meas.tcl]
+
+# SIGNALS
+
+# Samples of a sum of sines {amplitude frequency phaseDegrees} plus an offset, on a uniform grid.
+proc tones {components offset stop step} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1)}]
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set time [expr {$index * $step}]
+        set value $offset
+        foreach component $components {
+            lassign $component amplitude frequency phase
+            set value [expr {$value + $amplitude * sin(2 * $pi * $frequency * $time + $phase * $pi / 180)}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+# Complex response of a low-pass biquad with a real pole, at f.
+proc response {f h0 f0 q pole} {
+    set s [list 0.0 [expr {double($f) / $f0}]]
+    lassign $s sr si
+    # 1 + s/q + s^2
+    set denominator [list [expr {1 - $si * $si}] [expr {$si / $q}]]
+    set h [meas::ratio [list $h0 0.0] $denominator]
+    if {$pole > 0} {
+        set h [meas::ratio $h [list 1.0 [expr {double($f) / $pole}]]]
+    }
+    return $h
+}
+
+proc phase {z} {
+    lassign $z re im
+    return [expr {atan2($im, $re) * 180 / acos(-1)}]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+# THD
+
+test thd-known-third "a sine with a third harmonic 40 dB down reads -40 dB within 0.5 dB" -body {
+    lassign [tones {{0.2 2000 0} {0.002 6000 30}} 1.0 2e-3 2e-7] times values
+    set lines [meas::dft $times $values {2000 4000 6000 8000 10000 12000 14000 16000 18000} 0 2e-3]
+    set amplitudes [lmap line $lines {meas::magnitude $line}]
+    expr {abs([meas::thd $amplitudes] + 40.0) <= 0.5}
+} -result 1
+
+test thd-doubled-harmonic "doubling the third harmonic moves THD by 6 dB" -body {
+    lassign [tones {{0.2 2000 0} {0.004 6000 30}} 1.0 2e-3 2e-7] times values
+    set lines [meas::dft $times $values {2000 4000 6000 8000} 0 2e-3]
+    set amplitudes [lmap line $lines {meas::magnitude $line}]
+    expr {abs([meas::thd $amplitudes] + 33.98) <= 0.5}
+} -result 1
+
+test thd-no-fundamental "THD of no fundamental fails" -body {
+    meas::thd {0.0 0.1}
+} -returnCodes error -match glob -result {thd: needs*}
+
+# DFT
+
+test dft-uneven-grid "amplitude and phase of a sine on an uneven grid" -body {
+    set times {}
+    set values {}
+    set time 0.0
+    set index 0
+    while {$time < 1e-3} {
+        lappend times $time
+        lappend values [expr {0.5 * sin(2 * acos(-1) * 5000 * $time + acos(-1) / 3) + 0.1}]
+        set time [expr {$time + (($index % 3) + 1) * 1e-7}]
+        incr index
+    }
+    lappend times 1e-3
+    lappend values [expr {0.5 * sin(2 * acos(-1) * 5 + acos(-1) / 3) + 0.1}]
+    set line [lindex [meas::dft $times $values {5000} 0 1e-3] 0]
+    # sin(x + 60 deg) has the complex amplitude 0.5 at -30 degrees
+    list [near [meas::magnitude $line] 0.5 1e-3] [expr {abs([phase $line] + 30) < 0.1}]
+} -result {1 1}
+
+test dft-window-outside "a window outside the run fails" -body {
+    meas::dft {0 1 2} {0 1 0} {1} 0 3
+} -returnCodes error -match glob -result {dft: window*}
+
+# SPUR
+
+test spur-largest-line "the largest clock line sets the spur" -body {
+    lassign [tones {{0.2 2000 0} {2e-4 500000 0} {1e-4 1000000 0}} 0 2e-3 1e-8] times values
+    set lines [meas::dft $times $values {500000 1000000 1500000 2000000} 0 2e-3]
+    set spur [meas::spur [lmap line $lines {meas::magnitude $line}] 0.2]
+    expr {abs($spur + 60.0) < 0.1}
+} -result 1
+
+# BIQUAD FIT
+
+test fit-alone "f0, Q and H(0) of a known biquad within 1%" -body {
+    set fit [meas::fit_biquad 2000 [response 2000 2.0 6000 0.707 0] 5000 [response 5000 2.0 6000 0.707 0]]
+    list [near [dict get $fit f0] 6000 0.01] [near [dict get $fit q] 0.707 0.01] \
+        [near [dict get $fit h0] 2.0 0.01] [near [dict get $fit fc] 6000 0.01]
+} -result {1 1 1 1}
+
+test fit-corner-of-low-q "the -3 dB corner differs from f0 where Q is not 0.707" -body {
+    set fit [meas::fit_biquad 4000 [response 4000 2.0 10000 0.5 0] 11000 [response 11000 2.0 10000 0.5 0]]
+    # Q = 0.5 gives a corner at 0.6436 f0
+    list [near [dict get $fit q] 0.5 0.01] [near [dict get $fit fc] 6436 0.01]
+} -result {1 1}
+
+test fit-inverted-sign "an inverting channel reads a negative H(0)" -body {
+    set fit [meas::fit_biquad 2000 [response 2000 -2.0 6000 0.707 0] 5000 [response 5000 -2.0 6000 0.707 0]]
+    list [near [dict get $fit h0] -2.0 0.01] [near [dict get $fit q] 0.707 0.01]
+} -result {1 1}
+
+test fit-real-pole-divided-out "a real pole ahead of the biquad divides out of the ratio of two transients" -body {
+    # input tones pass a 20 kHz real pole (the TIA), then the biquad; both waveforms are sampled
+    set pole 20000
+    set components {}
+    set after {}
+    foreach f {2000 5000} amplitude {0.05 0.05} {
+        set front [response $f 1.0 1e12 1.0 $pole]
+        set whole [response $f 2.0 6000 0.707 $pole]
+        lappend components [list [expr {$amplitude * [meas::magnitude $front]}] $f [phase $front]]
+        lappend after [list [expr {$amplitude * [meas::magnitude $whole]}] $f [phase $whole]]
+    }
+    lassign [tones $components 1.0 1e-3 2e-7] times inputs
+    lassign [tones $after 0.0 1e-3 2e-7] times outputs
+    set in [meas::dft $times $inputs {2000 5000} 0 1e-3]
+    set out [meas::dft $times $outputs {2000 5000} 0 1e-3]
+    set fit [meas::fit_biquad 2000 [meas::ratio [lindex $out 0] [lindex $in 0]] \
+        5000 [meas::ratio [lindex $out 1] [lindex $in 1]]]
+    list [near [dict get $fit f0] 6000 0.01] [near [dict get $fit q] 0.707 0.01] [near [dict get $fit h0] 2.0 0.01]
+} -result {1 1 1}
+
+test fit-no-low-pass "a high-pass response fails the fit" -body {
+    meas::fit_biquad 2000 {0.1 0.3} 5000 {0.9 0.2}
+} -returnCodes error -match glob -result {fit_biquad: no second-order*}
+
+# SETTLING
+
+test settle-exponential "a decay of 50 us enters a 1% band at 230 us" -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set time [expr {$index * 1e-6}]
+        lappend times $time
+        lappend values [expr {$time < 100e-6 ? 0.0 : 1.0 - exp(-($time - 100e-6) / 50e-6)}]
+    }
+    set t [meas::settle $times $values 100e-6 1.0 0.01]
+    expr {abs($t - 230.26e-6) < 1e-6}
+} -result 1
+
+test settle-other-edge "counting from a later edge gives a shorter time" -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set time [expr {$index * 1e-6}]
+        lappend times $time
+        lappend values [expr {$time < 100e-6 ? 0.0 : 1.0 - exp(-($time - 100e-6) / 50e-6)}]
+    }
+    set t [meas::settle $times $values 200e-6 1.0 0.01]
+    expr {abs($t - 130.26e-6) < 1e-6}
+} -result 1
+
+test settle-never-settles "a signal that ends outside its band fails" -body {
+    meas::settle {0 1 2 3} {0 0.5 0.8 0.9} 0 1.0 0.01
+} -returnCodes error -match glob -result {settle: the signal ends*}
+
+test drift-slope "the drift of a ramp over a window is half its rise" -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 100} {incr index} {
+        lappend times $index
+        lappend values [expr {0.01 * $index}]
+    }
+    expr {abs([meas::drift $times $values 0 100] - 0.5) < 0.02}
+} -result 1
+
+# WORST CASE
+
+test worst-max-both-orders "the largest of unequal values, in both orders" -body {
+    list [meas::worst {1.0 3.0 2.0} max] [meas::worst {3.0 1.0 2.0} max] [meas::worst {2.0 1.0 3.0} max]
+} -result {3.0 3.0 3.0}
+
+test worst-min-both-orders "the smallest of unequal values, in both orders" -body {
+    list [meas::worst {1.0 3.0 2.0} min] [meas::worst {3.0 2.0 1.0} min]
+} -result {1.0 1.0}
+
+test worst-abs-both-orders "the largest magnitude keeps its sign, in both orders" -body {
+    list [meas::worst {0.1 -0.3 0.2} abs] [meas::worst {-0.3 0.1 0.2} abs]
+} -result {-0.3 -0.3}
+
+test worst-not-a-number "a value that is not a number fails" -body {
+    meas::worst {1.0 nan} max
+} -returnCodes error -match glob -result {worst:*}
+
+# SEARCH
+
+test search-tuning-law "the secant search finds 6 kHz on a sublinear law" -body {
+    proc law {x} { return [expr {12000.0 * ($x + 0.15) / (1 + 0.3 * ($x + 0.15))}] }
+    set found [meas::search law 6000.0 0.3 10000.0 0.0 1.65 0.01 6]
+    list [near [dict get $found y] 6000 0.01] [expr {[dict get $found runs] <= 4}]
+} -result {1 1}
+
+test search-out-of-range "a target beyond the range fails" -body {
+    proc law {x} { return [expr {1000.0 * $x}] }
+    meas::search law 6000.0 0.5 1000.0 0.0 1.65 0.01 6
+} -returnCodes error -match glob -result {search: target*}
+
+# RAW FILES
+
+set cases [file join $here cases]
+set scratch [makeDirectory raw]
+set deck [file join $scratch rc_step.sp]
+set source [open [file join $cases rc_step.sp]]
+set text [read $source]
+close $source
+set output [open $deck w]
+puts $output [string map [list @DIR@ $scratch] $text]
+close $output
+set made [catch {exec ngspice -b $deck >& [file join $scratch rc_step.log]} message]
+
+test raw-binary "the step of an RC low-pass read from a binary raw file" -constraints {} -body {
+    set raw [meas::read_raw [file join $scratch rc_step.raw]]
+    set times [meas::vector $raw time]
+    set out [meas::vector $raw v(out)]
+    # 1 kOhm and 1 nF, a 1 V step at 1 us: 1 - 1/e at 2 us
+    set index [lsearch -bisect -real $times 2e-6]
+    list [dict get $raw plot] [expr {abs([lindex $out $index] - 0.632) < 0.01}]
+} -result {{Transient Analysis} 1}
+
+test raw-ascii "the same run read from an ascii raw file" -body {
+    set binary [meas::read_raw [file join $scratch rc_step.raw]]
+    set ascii [meas::read_raw [file join $scratch rc_step_ascii.raw]]
+    expr {abs([lindex [meas::vector $binary v(out)] end] - [lindex [meas::vector $ascii v(out)] end]) < 1e-6}
+} -result 1
+
+test raw-complex "an AC raw file gives complex values" -body {
+    set raw [meas::read_raw [file join $scratch rc_ac.raw]]
+    set values [meas::vector $raw v(out)]
+    set frequencies [meas::vector $raw frequency]
+    # at the pole (159 kHz) the magnitude is 0.707
+    set index [lsearch -bisect -real [lmap f $frequencies {lindex $f 0}] 159155]
+    expr {abs([meas::magnitude [lindex $values $index]] - 0.707) < 0.02}
+} -result 1
+
+test raw-truncated "a truncated raw file fails" -body {
+    set channel [open [file join $scratch rc_step.raw] rb]
+    set text [read $channel]
+    close $channel
+    set cut [open [file join $scratch cut.raw] wb]
+    puts -nonewline $cut [string range $text 0 [expr {[string length $text] - 100}]]
+    close $cut
+    meas::read_raw [file join $scratch cut.raw]
+} -returnCodes error -match glob -result {*truncated*}
+
+test raw-garbled "a raw file with a garbled header fails" -body {
+    set channel [open [file join $scratch rc_step.raw] rb]
+    set text [read $channel]
+    close $channel
+    set bad [open [file join $scratch garbled.raw] wb]
+    puts -nonewline $bad [string map {{No. Points:} {No. Pts:}} $text]
+    close $bad
+    meas::read_raw [file join $scratch garbled.raw]
+} -returnCodes error -match glob -result {*header has no No. Points*}
+
+test raw-missing "a missing raw file fails" -body {
+    meas::read_raw [file join $scratch none.raw]
+} -returnCodes error -match glob -result {*no such file*}
+
+test raw-no-vector "asking for a vector that the plot lacks fails" -body {
+    meas::vector [meas::read_raw [file join $scratch rc_step.raw]] v(nowhere)
+} -returnCodes error -match glob -result {no vector v(nowhere)*}
+
+cleanupTests
