@@ -1,7 +1,7 @@
 * HEILO FIXTURE
 .param vtune_set=0 ipd_dc=2.5u iset_dc=2.5u ac_pd=0
 .param tone1=0 freq1=2k tone2=0 freq2=5k counter1=0
-.param clock_on=1 en_rise=1u en_fall=1 en_back=2
+.param clock_on=1 en_start=0 en_rise=1u en_fall=1 en_back=2
 
 xdut vdd 0 en clk vtune ipd iset outp outn vgate heilo
 
@@ -10,7 +10,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
 * ENABLE AND CLOCK
-ven en_source 0 pwl(0 0 {en_rise} 0 {en_rise+5n} {vdd} {en_fall} {vdd} {en_fall+5n} 0 {en_back} 0 {en_back+5n} {vdd})
+ven en_source 0 pwl(0 {en_start} {en_rise} {en_start} {en_rise+5n} {vdd} {en_fall} {vdd} {en_fall+5n} 0 {en_back} 0 {en_back+5n} {vdd})
 ren en_source en 200
 vclock clock_source 0 pulse(0 {vdd*clock_on} 0.5u 5n 5n 0.995u 2u)
 rclock clock_source clk 200

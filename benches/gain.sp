@@ -1,19 +1,24 @@
-Heilo DC transresistance at vtune = VDD, doubler running
+Heilo DC transresistance near the 6 kHz setting, doubler running
 .include spice/heilo_front.spice
 .include spice/heilo_core.spice
 .include spice/heilo.spice
 .include benches/fixture.cir
-.param vtune_set={vdd} ipd_dc=0.5u iset_dc=2.5u
+.option klu
+
+* vtune at a fifth of VDD sits near the 6 kHz setting at every corner. At vtune = VDD the
+* cells' gm is three times larger and a 160 mV output would drive them past their bias.
+.param vtune_set={0.2*vdd} ipd_dc=0.5u iset_dc=2.5u
 
 * STEPS OF 2 UA ON IPD
-ipdstep ipd 0 pwl(0 0 0.5m 0 0.505m 2u 1.0m 2u 1.005m 4u)
+ipdstep ipd 0 pwl(0 0 0.4m 0 0.405m 2u 0.8m 2u 0.805m 4u)
 
 .control
 save v(outp) v(outn)
-tran 50n 1.5m 0 50n
-meas tran low avg v(outp,outn) from=0.4m to=0.5m
-meas tran middle avg v(outp,outn) from=0.9m to=1.0m
-meas tran high avg v(outp,outn) from=1.4m to=1.5m
+tran 50n 1.2m 0 50n
+let vd = v(outp) - v(outn)
+meas tran low avg vd from=0.3m to=0.4m
+meas tran middle avg vd from=0.7m to=0.8m
+meas tran high avg vd from=1.1m to=1.2m
 let rt_kohm = (middle - low) / 2u / 1k
 print rt_kohm
 let rt_kohm = (high - middle) / 2u / 1k

@@ -3,6 +3,7 @@ Heilo supply current with no input current and the clock running
 .include spice/heilo_core.spice
 .include spice/heilo.spice
 .include benches/fixture.cir
+.option klu
 .param vtune_set={vdd} ipd_dc=0 iset_dc=0
 
 .control

@@ -36,7 +36,7 @@ proc settling {plot edge stop} {
 }
 
 if {[catch {
-    bench::open_deck settle ""
+    bench::open_deck settle {.option klu}
     set setting [bench::find_setting 6000.0]
     set vtune [dict get $setting vtune]
 

@@ -17,19 +17,19 @@ proc drive {amplitude} {
 }
 
 if {[catch {
-    bench::open_deck thd ""
+    bench::open_deck thd {.option klu}
     set setting [bench::find_setting 6000.0]
     set vtune [dict get $setting vtune]
-    set amplitude [expr {$fullScale / [dict get $setting z1]}]
+    set amplitude [expr {$fullScale / [bench::transimpedance $setting $tone]}]
 
     for {set attempt 1} {$attempt <= 2} {incr attempt} {
         lassign [drive $amplitude] onPd onSet
         bench::set_parameters [list vtune_set $vtune tone1 $onPd freq1 $tone tone2 0 counter1 $onSet]
-        set plot [bench::transient 2.5e-3 0.5e-3 {v(outp) v(outn)}]
+        set plot [bench::transient 2.3e-3 0.3e-3 {v(outp) v(outn)}]
         set times [meas::vector $plot time]
         set out [bench::difference $plot v(outp) v(outn)]
         set harmonics [lmap k {1 2 3 4 5 6 7 8 9} {expr {$k * $tone}}]
-        set lines [lmap line [meas::dft $times $out $harmonics 0.5e-3 2.5e-3] {meas::magnitude $line}]
+        set lines [lmap line [meas::dft $times $out $harmonics 0.3e-3 2.3e-3] {meas::magnitude $line}]
         set fundamental [lindex $lines 0]
         if {abs($fundamental / $fullScale - 1) <= 0.02} break
         set amplitude [expr {$amplitude * $fullScale / $fundamental}]
@@ -38,7 +38,7 @@ if {[catch {
         error "the fundamental is [format %.1f [expr {1000 * $fundamental}]] mV, not 200 mV within 2%"
     }
     set clock [lmap k {1 2 3 4} {expr {$k * 500e3}}]
-    set spurs [lmap line [meas::dft $times $out $clock 0.5e-3 2.5e-3] {meas::magnitude $line}]
+    set spurs [lmap line [meas::dft $times $out $clock 0.3e-3 2.3e-3] {meas::magnitude $line}]
     session::stop
 } message]} {
     session::stop

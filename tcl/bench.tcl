@@ -22,7 +22,7 @@ proc bench::setting {name} {
 }
 
 # Writes the deck (models, cells, levels, fixture and extra lines) and starts ngspice on it.
-proc bench::open_deck {name extra} {
+proc bench::open_deck {name {extra {}}} {
     variable root
     variable folder
     variable vdd
@@ -108,7 +108,8 @@ proc bench::two_tone {vtune tones amplitude settle window} {
     set inLines [meas::dft $times $in $tones $settle $stop]
     set fit [meas::fit_biquad $f1 [meas::ratio [lindex $outLines 0] [lindex $inLines 0]] \
         $f2 [meas::ratio [lindex $outLines 1] [lindex $inLines 1]]]
-    dict set fit z1 [expr {[meas::magnitude [lindex $outLines 0]] / $amplitude}]
+    dict set fit z [lmap line $outLines {expr {[meas::magnitude $line] / $amplitude}}]
+    dict set fit tones $tones
     dict set fit v1_cm [meas::mean [average $plot v(xdut.v1p) v(xdut.v1n)]]
     dict set fit vout_cm [meas::mean [average $plot v(outp) v(outn)]]
     dict set fit vtune $vtune
@@ -135,18 +136,27 @@ proc bench::find_setting {target} {
 
 proc bench::corner_at {target vtune} {
     variable last
-    set last [two_tone $vtune {2000 5000} 0.25e-6 0.5e-3 1e-3]
+    set last [two_tone $vtune {4000 10000} 0.25e-6 0.3e-3 0.5e-3]
     return [dict get $last fc]
+}
+
+# Transimpedance magnitude (outp - outn over the ipd tone) at f, from a two-tone run: the
+# first tone's value scaled by the fitted biquad. The TIA pole is far enough above f to leave out.
+proc bench::transimpedance {run f} {
+    set first [lindex [dict get $run tones] 0]
+    return [expr {[lindex [dict get $run z] 0] * [meas::fit_magnitude $run $f] / [meas::fit_magnitude $run $first]}]
 }
 
 # HELD CIRCUIT
 
-# The clock stands still and vgate is set through its probe pin, so the circuit has an
-# operating point for .ac, .noise and .dc. The doubler's own noise and ripple are left out.
+# The clock stands still, en is high from the start and vgate is set through its probe pin,
+# so the circuit has an operating point for .ac, .noise and .dc. The doubler's own noise
+# and ripple are left out.
 proc bench::open_held {name} {
     variable vdd
+    set vdd [setting SIGNOFF_VDD]
     open_deck $name ".param vgate_set=[expr {$vdd + 0.3}]\nvhold vgate 0 {vgate_set}"
-    set_parameters {clock_on 0 ac_pd 1}
+    set_parameters [list clock_on 0 ac_pd 1 en_start $vdd]
 }
 
 proc bench::held_fit {vgate} {
@@ -155,7 +165,8 @@ proc bench::held_fit {vgate} {
     incr raw
     set file [file join $folder run$raw.raw]
     session::send "alter vhold dc=$vgate"
-    session::send "ac lin 2 2000 5000"
+    # ac lin 2 gives a single point in ngspice, so take the ends of four
+    session::send "ac lin 4 2000 5000"
     session::send "write $file v(outp) v(outn) v(xdut.vtp) v(xdut.vtn)"
     set plot [meas::read_raw $file]
     set h {}
@@ -165,7 +176,7 @@ proc bench::held_fit {vgate} {
         set in [list [expr {[lindex $tp 0] - [lindex $tn 0]}] [expr {[lindex $tp 1] - [lindex $tn 1]}]]
         lappend h [meas::ratio $out $in]
     }
-    set fit [meas::fit_biquad 2000 [lindex $h 0] 5000 [lindex $h 1]]
+    set fit [meas::fit_biquad 2000 [lindex $h 0] 5000 [lindex $h end]]
     dict set fit vgate $vgate
     return $fit
 }

@@ -239,7 +239,15 @@ proc meas::fit_biquad {f1 h1 f2 h2} {
     set x [expr {(-$b + sqrt($b * $b + 4 * $a2 * $a2 * $a0 * $a0)) / (2 * $a2 * $a2)}]
     set misfit [expr {abs($a1 * $w1 - $i1) + abs($a1 * $w2 - $i2)}]
     return [dict create h0 [expr {1.0 / $a0}] f0 [expr {$w0 / (2 * $pi)}] q $q \
-        fc [expr {sqrt($x) / (2 * $pi)}] misfit [expr {$misfit / abs($a0)}]]
+        fc [expr {sqrt($x) / (2 * $pi)}] misfit [expr {$misfit / abs($a0)}] a0 $a0 a1 $a1 a2 $a2]
+}
+
+# Magnitude of a fit of fit_biquad at frequency f.
+proc meas::fit_magnitude {fit f} {
+    set w [expr {2 * acos(-1) * $f}]
+    set re [expr {[dict get $fit a0] - [dict get $fit a2] * $w * $w}]
+    set im [expr {[dict get $fit a1] * $w}]
+    return [expr {1.0 / hypot($re, $im)}]
 }
 
 # SETTLING

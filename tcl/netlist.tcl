@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Netlist every leaf schematic under cells/ into build/netlist/NAME.spice.
+# Regenerates every leaf schematic under cells/ from its cell source and netlists it into build/netlist/NAME.spice.
 # Runs one xschem at a time, since several started together can cut a netlist short.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -8,11 +8,25 @@ file mkdir $out
 file mkdir [file join $::env(HOME) .xschem]
 set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
 
+source [file join $root tcl schematic.tcl]
+
 set failed 0
+set broken {}
+foreach source [schematic::sources] {
+    if {[catch {schematic::generate $source} message]} {
+        puts stderr "schematic: $message"
+        lappend broken [file rootname [file tail $source]]
+        incr failed
+        continue
+    }
+    puts "schematic: $message"
+}
+
 foreach sch [lsort [glob -nocomplain [file join $root cells * *.sch]]] {
     set name [file rootname [file tail $sch]]
     if {$name ne [file tail [file dirname $sch]]} continue
     file delete -force [file join $out $name.spice]
+    if {$name in $broken} continue
 
     # xschem exits 10 on an unconnected pin and still writes a netlist, so any non-zero exit fails
     set code [catch {

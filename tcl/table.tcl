@@ -3,16 +3,29 @@
 
 set config [lindex $argv 0]
 set channel [open $config]
-set benches [regexp -all -inline -line {^name\s*=\s*"(\w+)"} [read $channel]]
+set text [read $channel]
 close $channel
-set names [lmap {whole name} $benches {set name}]
 
-catch {exec signoff sim $config {*}$names --corner tt >@ stdout 2>@ stderr}
-set tables [glob -nocomplain build/signoff/*.sim.[join $names +]*/spec/table.md]
-if {[llength $tables] != 1} {
+# names of the [[bench]] tables
+set names {}
+foreach block [lrange [split [string map {{[[} \x01} $text] \x01] 1 end] {
+    if {[regexp {^bench\]\]} $block] && [regexp -line {^name\s*=\s*"([\w-]+)"} $block -> name]} {
+        lappend names $name
+    }
+}
+if {![llength $names]} {
+    puts stderr "$config has no bench"
+    exit 1
+}
+
+set status [catch {exec signoff sim $config {*}$names --corner tt >@ stdout 2>@ stderr}]
+set tables [lsort -command {apply {{a b} {expr {[file mtime $a] - [file mtime $b]}}}} \
+    [glob -nocomplain build/signoff/*.sim.*/spec/table.md]]
+if {![llength $tables]} {
     puts stderr "no results table was written"
     exit 1
 }
-set channel [open [lindex $tables 0]]
+set channel [open [lindex $tables end]]
 puts [read $channel]
 close $channel
+exit $status

@@ -107,6 +107,11 @@ test fit-alone "f0, Q and H(0) of a known biquad within 1%" -body {
         [near [dict get $fit h0] 2.0 0.01] [near [dict get $fit fc] 6000 0.01]
 } -result {1 1 1 1}
 
+test fit-magnitude "the fit's magnitude at 3 kHz matches the biquad's" -body {
+    set fit [meas::fit_biquad 4000 [response 4000 2.0 6000 0.707 0] 10000 [response 10000 2.0 6000 0.707 0]]
+    near [meas::fit_magnitude $fit 3000] [meas::magnitude [response 3000 2.0 6000 0.707 0]] 0.001
+} -result 1
+
 test fit-corner-of-low-q "the -3 dB corner differs from f0 where Q is not 0.707" -body {
     set fit [meas::fit_biquad 4000 [response 4000 2.0 10000 0.5 0] 11000 [response 11000 2.0 10000 0.5 0]]
     # Q = 0.5 gives a corner at 0.6436 f0

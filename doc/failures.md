@@ -1,0 +1,35 @@
+# Design failures
+
+One note for each failure met while building the first cut: what was seen, why, and the fix.
+
+## Bias and front
+
+- **Plain p-channel devices stayed off at 1.35 V.** pfet_01v8 needs about 1.0 V of Vsg for 0.1 uA at long L, which leaves no headroom on this rail. Every p-channel device of the front, the bias and the filter is pfet_01v8_lvt.
+- **vcm drifted with temperature.** A weak-inversion I·R drop for vcm moved by about ±60 mV over 0 to 70 C. vcm now comes from the threshold step between a regular and an lvt n-channel device, scaled by a resistor ratio, and stays within ±26 mV of VDD - 0.5 V over the corners.
+- **The bias latched in a wrong state at ff_cold.** The first start-up circuit had a sense sink gated by the core's n gate and a strong injector into that gate, so the injected current raised the gate and the sink beat the sense mirror (1.08 uA out, vcm at 0.12 V). That scheme was removed.
+- **The bias did not start on a supply ramp.** A floating sense node coupled up with the ramp, so the core never started within 60 us. It was replaced.
+- **Slow start on a supply ramp.** A follower injector held the core at low current during the ramp (18.8 us at ss_cold), and 5 pF of output gates on the core loop slowed it further. A capacitor kick on the p gate and a separate output diode bring the start to 9.6 to 10.9 us from a ramp and 2.1 to 2.4 us from enable.
+- **TIA phase margin of 39 degrees at 0.1 uA.** With Cc = 2 pF, Rz = 35 kOhm and 2 uA in the second stage, the output pole sat too close to the crossover at low photocurrent. Cc = 4.1 pF, Rz = 71 kOhm and 3 uA give at least 74 degrees over the corners.
+- **Servo phase margin of 34 degrees.** Its 350 kHz crossover met the TIA loops near 300 kHz. 4.1 pF on ref sets the crossover at 110 to 230 kHz, with 63 degrees or more.
+
+## Filter
+
+- **Stuck common-mode state.** The operating point had v1 at 0.05 V, vout at 0 V and 9.6 uA of supply, because the fixed CMFB sinks pulled v1 down while gm_fwd and gm_fb, whose inputs sat on the collapsed nodes, sourced nothing. The fixed sinks are now biased from the sense branch, which carries nothing while the nodes are low, and a fast signal-sink path was added.
+- **v1 common mode 70 mV low.** A 2:1 short p mirror and a chain Vds of 0.70 V against 0.23 V made the fixed sinks take more than was sourced, which cut off the signal sink. A 1:1 feed into a diode chain with its own copy of the sink cascode fixed it.
+- **vout common mode 42 mV high.** pfet_01v8 diodes needed about 1.1 V of Vsg at 0.5 uA, which drove the sense pairs into triode. Every p diode and mirror is lvt.
+- **Q of 0.78 at ff_cold, vtune = VDD.** The pole of the feedback device and mirror sat near 0.8 MHz with 6.5/8 mirrors. 13/4 mirrors of the same area move it to 1.5 to 1.7 MHz and Q to 0.74, at the cost of about 20% more offset.
+- **Corner at vtune = 0 below 1 kHz.** With a triode of W/L 1/60 the corner was 0.85 to 1.0 kHz at ss, even with an ideal bias. The triode is W/L 1/35 (four segments of 3.7 um).
+- **CMFB devices netlisted with L = 0.15.** Braces in `W={4*branches}` inside an xschem attribute broke the property. The scaled widths are written in single quotes.
+- **xschem exit 10 on heilo_cmfb.** Overlapping device placement left pins unconnected. Devices are placed on a grid, and the netlist is compared with the intended nets.
+- **False common-mode loop gain below 1 kHz.** A 1e6 H break inductor loaded the node in the scratch loop-gain run. The stab bench now takes the return ratio from the closed loop, with no break.
+
+## Doubler
+
+- **Non-overlap gap of 61 ns at ss_cold.** A long-L inverter and 170 fF as the delay scale with 1/(VDD - Vt)^2. An RC delay of res_high_po and MIM only tracks R and C.
+- **Gaps of 26 and 41 ns on the two edges.** One RC on the clock served both edges, and the inverter after it switches at 0.38 VDD, so the falling ramp crossed late. Each phase has its own RC inside the latch, timed on the rising ramp only.
+- **vout drooped in every gap, ripple 4.3 mV at ff_cold.** The enable inverter had its input and output swapped, so the park devices were half on. With the pins in order the ripple is 0.4 to 0.7 mV.
+
+## Whole channel
+
+- **Transresistance of 158 kOhm at vtune = VDD.** The gain bench first ran at vtune = VDD, where gm is three times its 6 kHz value and a 160 mV output drives gm_fb past its 0.38 uA branch bias, so its current clips and the DC gain rises. Full-scale signals are handled up to the 6 kHz setting; the gain bench runs at vtune = 0.2 VDD, near that setting at every corner.
+- **Held benches saw the channel disabled.** The enable source starts low for the parked-start benches, so the operating point of the held circuit had every current off and the AC gain was 1e-15. The held benches start with en high.
