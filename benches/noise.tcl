@@ -10,23 +10,16 @@ set groups {
     pump   {xdut.xcore.xpump xdut.xcore.xclock}
 }
 
-if {[catch {
+bench::guard noise {
     bench::open_held noise
     set setting [bench::find_held_setting 6000.0]
-    set file [file join $bench::folder noise.raw]
     session::send "set sqrnoise"
     session::send "noise v(outp,outn) ipd dec 20 10 10k 1"
     # the integrated plot is the current one after .noise; its name depends on the session
-    session::send "write $file all"
-    set plot [meas::read_raw $file]
+    set plot [bench::write all]
     if {![string match "Integrated Noise*" [dict get $plot plot]]} {
         error "expected the integrated noise plot, found [dict get $plot plot]"
     }
-    session::stop
-} message]} {
-    session::stop
-    puts stderr "noise: $message"
-    exit 1
 }
 
 # CONTRIBUTIONS

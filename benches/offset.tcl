@@ -3,20 +3,13 @@
 
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 
-if {[catch {
+bench::guard offset {
     bench::open_held offset
     set setting [bench::find_held_setting 3000.0]
-    set file [file join $bench::folder sweep.raw]
     session::send "dc ipd 2u 3u 0.5u"
-    session::send "write $file v(outp) v(outn)"
-    set plot [meas::read_raw $file]
+    set plot [bench::write {v(outp) v(outn)}]
     set out [bench::difference $plot v(outp) v(outn)]
     if {[llength $out] != 3} { error "the sweep gave [llength $out] points, not 3" }
-    session::stop
-} message]} {
-    session::stop
-    puts stderr "offset: $message"
-    exit 1
 }
 
 # FIGURES

@@ -35,7 +35,7 @@ proc settling {plot edge stop} {
     return [meas::worst $results max]
 }
 
-if {[catch {
+bench::guard settle {
     bench::open_deck settle {.option klu}
     set setting [bench::find_setting 6000.0]
     set vtune [dict get $setting vtune]
@@ -47,11 +47,6 @@ if {[catch {
     set plot [bench::transient $stop 0 {v(outp) v(outn)}]
     set first [settling $plot $rise $fall]
     set second [settling $plot $back $stop]
-    session::stop
-} message]} {
-    session::stop
-    puts stderr "settle: $message"
-    exit 1
 }
 
 # FIGURES

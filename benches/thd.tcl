@@ -16,7 +16,7 @@ proc drive {amplitude} {
     return [list $onPd $onSet]
 }
 
-if {[catch {
+bench::guard thd {
     bench::open_deck thd {.option klu}
     set setting [bench::find_setting 6000.0]
     set vtune [dict get $setting vtune]
@@ -39,11 +39,6 @@ if {[catch {
     }
     set clock [lmap k {1 2 3 4} {expr {$k * 500e3}}]
     set spurs [lmap line [meas::dft $times $out $clock 0.3e-3 2.3e-3] {meas::magnitude $line}]
-    session::stop
-} message]} {
-    session::stop
-    puts stderr "thd: $message"
-    exit 1
 }
 
 # FIGURES

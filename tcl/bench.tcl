@@ -55,8 +55,28 @@ proc bench::note {text} {
     puts "note: $text"
 }
 
+# Runs a bench body; any error stops ngspice, is printed and fails the bench.
+proc bench::guard {name body} {
+    if {[catch {uplevel 1 $body} message]} {
+        session::stop
+        puts stderr "$name: $message"
+        exit 1
+    }
+    session::stop
+}
+
+# Writes vectors of the current plot to a raw file of its own and reads them back.
+proc bench::write {vectors} {
+    variable folder
+    variable raw
+    incr raw
+    set file [file join $folder run$raw.raw]
+    file delete -force $file
+    session::send "write $file [join $vectors]"
+    return [meas::read_raw $file]
+}
+
 proc bench::set_parameters {pairs} {
-    set words {}
     foreach {name value} $pairs {
         session::send "alterparam $name=$value"
     }
@@ -65,18 +85,12 @@ proc bench::set_parameters {pairs} {
 
 # Runs a transient and returns the raw plot of the saved vectors from a little before start.
 proc bench::transient {stop start vectors} {
-    variable folder
-    variable raw
-    incr raw
     set start [expr {max(0.0, $start - 2e-6)}]
-    set file [file join $folder run$raw.raw]
-    file delete -force $file
     session::send "save [join $vectors]"
     session::send "tran 50n $stop $start 50n"
-    session::send "write $file [join $vectors]"
-    set plot [meas::read_raw $file]
+    set plot [write $vectors]
     if {[dict get $plot plot] ne "Transient Analysis"} {
-        error "expected a transient plot in $file, found [dict get $plot plot]"
+        error "expected a transient plot, found [dict get $plot plot]"
     }
     return $plot
 }
@@ -160,15 +174,10 @@ proc bench::open_held {name} {
 }
 
 proc bench::held_fit {vgate} {
-    variable folder
-    variable raw
-    incr raw
-    set file [file join $folder run$raw.raw]
     session::send "alter vhold dc=$vgate"
     # ac lin 2 gives a single point in ngspice, so take the ends of four
     session::send "ac lin 4 2000 5000"
-    session::send "write $file v(outp) v(outn) v(xdut.vtp) v(xdut.vtn)"
-    set plot [meas::read_raw $file]
+    set plot [write {v(outp) v(outn) v(xdut.vtp) v(xdut.vtn)}]
     set h {}
     foreach p [meas::vector $plot v(outp)] n [meas::vector $plot v(outn)] \
         tp [meas::vector $plot v(xdut.vtp)] tn [meas::vector $plot v(xdut.vtn)] {
