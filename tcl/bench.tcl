@@ -132,23 +132,26 @@ proc bench::two_tone {vtune tones amplitude settle window} {
 
 # SEARCHES
 
+# Tuning law: the corner grows with the triode overdrive, about 0.15 V + vtune, and
+# 6 kHz needs about 0.6 V of it. Returns the first vtune and the law's slope in Hz/V.
+proc bench::law {target} {
+    variable vdd
+    set start [expr {min($vdd, max(0.0, 0.6 * $target / 6000.0 - 0.15))}]
+    return [list $start [expr {$target / (0.15 + $start)}]]
+}
+
 # vtune for a corner of target Hz with the doubler running, by secant from the tuning law.
 # The last two-tone run is the check of the setting; its results are returned.
 proc bench::find_setting {target} {
     variable vdd
     variable last
-    set last {}
-
-    # tuning law: the corner grows with the triode overdrive, about 0.15 V + vtune
-    set law [expr {$target / 6000.0}]
-    set start [expr {min($vdd, max(0.0, 0.6 * $law - 0.15))}]
-    set slope [expr {$target / (0.15 + $start)}]
-    set found [meas::search [list bench::corner_at $target] $target $start $slope 0.0 $vdd 0.01 6]
+    lassign [law $target] start slope
+    set found [meas::search bench::corner_at $target $start $slope 0.0 $vdd 0.01 6]
     note "setting search for [expr {$target / 1000.0}] kHz: [llength [dict get $found history]] runs, vtune and corner [dict get $found history]"
     return $last
 }
 
-proc bench::corner_at {target vtune} {
+proc bench::corner_at {vtune} {
     variable last
     set last [two_tone $vtune {4000 10000} 0.25e-6 0.3e-3 0.5e-3]
     return [dict get $last fc]
@@ -194,9 +197,8 @@ proc bench::held_fit {vgate} {
 proc bench::find_held_setting {target} {
     variable vdd
     variable last
-    set start [expr {$vdd + min($vdd, max(0.0, 0.6 * $target / 6000.0 - 0.15))}]
-    set slope [expr {$target / (0.15 + $start - $vdd)}]
-    set found [meas::search [list bench::held_corner_at] $target $start $slope $vdd [expr {2 * $vdd}] 0.01 8]
+    lassign [law $target] start slope
+    set found [meas::search bench::held_corner_at $target [expr {$vdd + $start}] $slope $vdd [expr {2 * $vdd}] 0.01 8]
     note "held setting search for [expr {$target / 1000.0}] kHz: vgate and corner [dict get $found history]"
     return $last
 }

@@ -5,13 +5,14 @@ Heilo is the monitor-photodiode error channel of an optical transmitter's averag
 The triode transconductors need more gate overdrive than the rail gives, so a clocked bias doubler stacks VDD on vtune and lifts the triode gates to between VDD and 2 VDD while drawing no DC current from them (dynamic gate biasing).
 
 ```
- ipd --[heilo_tia]--+ vtp               +--------------- heilo_core ----------------+
-                    +-->[gm_in]==> v1 ==|==>[gm_fwd]==> vout ========> outp, outn    |
- iset-[heilo_tia]---+ vtn       ^   ^   |      |  (second pair damps v1)             |
-        ^ ref                   |   +---|------+----[gm_fb]<== vout                  |
- [heilo_servo] holds the        |       |  vgate: [heilo_clkgen]->[heilo_doubler]    |
-  TIA common mode at vcm        |       +--------------------------------------------+
-                        [heilo_cmfb x2]  [heilo_caps: C1 on v1, C2 on vout]  [heilo_bias]
+ ipd  --> [heilo_tia] -- vtp --+
+                               +--> [gm_in] ==> v1 ==> [gm_fwd] ==> vout ==> outp, outn
+ iset --> [heilo_tia] -- vtn --+                ^ ^        |           |
+             ^ ref                              | +--------+ damping   |
+       [heilo_servo]                            +------- [gm_fb] <-----+
+
+ clk --> [heilo_clkgen] --> [heilo_doubler] <-- vtune     vgate = VDD + vtune to every gm cell
+ [heilo_bias] currents and vcm     [heilo_cmfb] on v1 and vout     [heilo_caps] C1 and C2
 ```
 
 | Pin | Use |
@@ -26,9 +27,38 @@ The triode transconductors need more gate overdrive than the rail gives, so a cl
 
 ## Results
 
-Every row of the specification and the project's own rows, at the worst corner (tt, ss_cold, ss_hot, ff_cold), from `signoff run signoff/heilo.toml` in the CI run of this landing. All figures are from the schematics with estimated wire loads; the core is not drawn yet. Noise is a .noise estimate on the held circuit.
+Every row of the specification and the project's own rows, at the worst corner (tt, ss_cold, ss_hot, ff_cold), from `signoff run signoff/heilo.toml` in the CI run (`bash .ci/run` on a clean clone) of commit e0206b9, which took 20 minutes on 8 cores. The rows from gm_x_typ down are the project's own. All figures are from the schematics with estimated wire loads; the core is not drawn yet. Noise is a .noise estimate on the held circuit.
 
-RESULTS-TABLE
+| Row | What | Limit | Worst | Corner | Status |
+|---|---|---|---|---|---|
+| fc_low | corner at vtune = 0 | at most 3 kHz | 3.58 kHz | ff_cold | missed (pending) |
+| fc_high | corner at vtune = VDD | at least 6 kHz | 12.6 kHz | ss_hot | met |
+| q_low | Q at vtune = 0 | 0.636 to 0.778 | 0.674 | ss_hot | met |
+| q_high | Q at vtune = VDD | 0.636 to 0.778 | 0.727 | ss_hot | met |
+| thd | THD, 200 mV peak, 2 kHz, 6 kHz setting | at most -36 dB | -54.2 dB | ff_cold | met |
+| thd_stretch | THD, stretch goal | at most -42 dB | -54.2 dB | ff_cold | met (stretch) |
+| spur | clock spur (k x 500 kHz) | at most -60 dBc | -152.1 dBc | ff_cold | met |
+| noise | output noise, 10 Hz to 10 kHz (.noise estimate) | at most 200 uV | 298 uV | ff_cold | missed (pending) |
+| offset | input-referred offset, 3 sigma of 30 samples | within 0.4 uA | 2.0 uA | tt | missed (pending) |
+| settle | enable to 1% of final | at most 300 us | 62.8 us | ff_cold | met |
+| iq | supply current | at most 60 uA | 35.7 uA | tt | met |
+| rt_typ | DC transresistance, typical | 76 to 84 kOhm | 79.9 kOhm | tt | met |
+| rt_corners | DC transresistance, every corner | 60 to 100 kOhm | 91.9 kOhm | ss_hot | met |
+| tia_pm | TIA phase margin, 0.1 and 5 uA | at least 60 deg | 74.4 deg | ff_cold | met |
+| servo_pm | servo phase margin | at least 45 deg | 63.4 deg | ff_cold | met |
+| cmfb_pm | filter common-mode phase margin, both ends | at least 45 deg | 55.8 deg | ff_cold | met |
+| startup | bias start-up, enable and supply ramp | at most 20 us | 10.9 us | ss_cold | met |
+| model_fc | model corner against the transistors | at most 5% | not measured |  | model not built (pending) |
+| gm_x_typ | follower source level of heilo_gm | 380 to 420 mV | 389 mV | tt | met |
+| gm_sink_margin | X sink Vds - Vdsat, inputs 80 mV low | at least 0 mV | 116 mV | ss_cold | met |
+| node_g_v1 | conductance per side on v1 | at most 40 nS | 11.0 nS | ss_cold | met |
+| node_g_vout | conductance per side on vout | at most 40 nS | 2.8 nS | ss_cold | met |
+| cm_match | common mode of v1 against vout | at most 10 mV | 3.4 mV | ff_cold | met |
+| setting_6k | corner of the 6 kHz setting's check run | 5.94 to 6.06 kHz | 6.03 kHz | ff_cold | met |
+| noise_cells | cells' share of the noise (budget) | at most 150 uV | 297 uV | ff_cold | missed (stretch) |
+| vgate_ripple | ripple on vgate (budget) | at most 5 mV | 0.54 mV | ff_cold | met (stretch) |
+
+Full-scale signals are handled up to the 6 kHz setting. Above it the cells' gm outgrows their branch bias, so the gain bench runs at vtune = 0.2 VDD, near the 6 kHz setting at every corner.
 
 The rows that are unmet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
