@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it. They worked concrete cases through it by hand against the kit's model files and reported only faults that they could show. The plan was fixed before design work started. A second reading of the plan and the specification later added cases C1 to C4. Each row names the test or run that covers it. Rows whose part comes later stand in signoff/pending.
+The plan was reviewed before design work started. Concrete cases were worked through it by hand against the kit's model files, and only faults that could be shown were kept. The plan was fixed before the cells were designed. A second reading of the plan and the specification later added cases C1 to C4. Each row names the test or run that covers it. Rows whose part comes later stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
