@@ -18,14 +18,15 @@ if {![llength $names]} {
     exit 1
 }
 
-set status [catch {exec signoff sim $config {*}$names --corner tt >@ stdout 2>@ stderr}]
-set tables [lsort -command {apply {{a b} {expr {[file mtime $a] - [file mtime $b]}}}} \
-    [glob -nocomplain build/signoff/*.sim.*/spec/table.md]]
-if {![llength $tables]} {
+set folder build/table
+file delete -force $folder
+set status [catch {exec signoff sim $config {*}$names --corner tt --out $folder >@ stdout 2>@ stderr}]
+set table [file join $folder spec table.md]
+if {![file exists $table]} {
     puts stderr "no results table was written"
     exit 1
 }
-set channel [open [lindex $tables end]]
+set channel [open $table]
 puts [read $channel]
 close $channel
 exit $status
