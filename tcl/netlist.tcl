@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Regenerates every leaf schematic under cells/ from its cell source and netlists it into build/netlist/NAME.spice.
+# Netlists every leaf schematic cells/NAME/NAME.sch into build/netlist/NAME.spice.
 # Runs one xschem at a time, since several started together can cut a netlist short.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -8,25 +8,21 @@ file mkdir $out
 file mkdir [file join $::env(HOME) .xschem]
 set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
 
-source [file join $root tcl schematic.tcl]
-
-set failed 0
-set broken {}
-foreach source [schematic::sources] {
-    if {[catch {schematic::generate $source} message]} {
-        puts stderr "schematic: $message"
-        lappend broken [file rootname [file tail $source]]
-        incr failed
-        continue
+set schematics {}
+foreach sch [lsort [glob -nocomplain [file join $root cells * *.sch]]] {
+    if {[file rootname [file tail $sch]] eq [file tail [file dirname $sch]]} {
+        lappend schematics $sch
     }
-    puts "schematic: $message"
+}
+if {![llength $schematics]} {
+    puts stderr "netlist: no schematic under cells/"
+    exit 1
 }
 
-foreach sch [lsort [glob -nocomplain [file join $root cells * *.sch]]] {
+set failed 0
+foreach sch $schematics {
     set name [file rootname [file tail $sch]]
-    if {$name ne [file tail [file dirname $sch]]} continue
     file delete -force [file join $out $name.spice]
-    if {$name in $broken} continue
 
     # xschem exits 10 on an unconnected pin and still writes a netlist, so any non-zero exit fails
     set code [catch {
@@ -38,8 +34,24 @@ foreach sch [lsort [glob -nocomplain [file join $root cells * *.sch]]] {
         set status [lindex [dict get $options -errorcode] end]
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} { set status 1 }
     }
-    if {$status != 0 || ![file exists [file join $out $name.spice]]} {
+    set netlist [file join $out $name.spice]
+    if {$status != 0 || ![file exists $netlist]} {
         puts stderr "netlist: $name failed (exit $status)\n$message"
+        incr failed
+        continue
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\.subckt $name " $text]} {
+        puts stderr "netlist: $name.spice holds no .subckt $name"
+        incr failed
+        continue
+    }
+
+    # a symbol that xschem cannot find leaves only a comment in the netlist, with exit 0
+    if {[regexp -line {^\*.*IS MISSING} $text line]} {
+        puts stderr "netlist: $name has a missing symbol: $line"
         incr failed
         continue
     }

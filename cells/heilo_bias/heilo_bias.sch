@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Generated from cells/heilo_bias/heilo_bias.tcl by tcl/schematic.tcl and not edited by hand} -600 -640 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=en}

@@ -49,4 +49,3 @@ B 5 97.5 77.5 102.5 82.5 {name=vcm dir=out}
 T {vcm} 75 74 0 1 0.2 0.2 {}
 T {@symname} 0 105 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -125 0 0 0.25 0.25 {hcenter=true}
-T {Generated from cells/heilo_bias/heilo_bias.tcl by tcl/schematic.tcl and not edited by hand} -80 140 0 0 0.1 0.1 {hide=instance}

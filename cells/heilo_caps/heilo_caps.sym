@@ -28,4 +28,3 @@ B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
 T {vss} -75 14 0 0 0.2 0.2 {}
 T {@symname} 0 45 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -65 0 0 0.25 0.25 {hcenter=true}
-T {Generated from cells/heilo_caps/heilo_caps.tcl by tcl/schematic.tcl and not edited by hand} -80 80 0 0 0.1 0.1 {hide=instance}

@@ -37,4 +37,3 @@ B 5 97.5 27.5 102.5 32.5 {name=ph2b dir=out}
 T {ph2b} 75 24 0 1 0.2 0.2 {}
 T {@symname} 0 55 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -75 0 0 0.25 0.25 {hcenter=true}
-T {Generated from cells/heilo_clkgen/heilo_clkgen.tcl by tcl/schematic.tcl and not edited by hand} -80 90 0 0 0.1 0.1 {hide=instance}

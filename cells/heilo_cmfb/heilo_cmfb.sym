@@ -34,4 +34,3 @@ B 5 -102.5 37.5 -97.5 42.5 {name=ib dir=in}
 T {ib} -75 34 0 0 0.2 0.2 {}
 T {@symname} 0 65 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -85 0 0 0.25 0.25 {hcenter=true}
-T {Generated from cells/heilo_cmfb/heilo_cmfb.tcl by tcl/schematic.tcl and not edited by hand} -80 100 0 0 0.1 0.1 {hide=instance}

@@ -40,4 +40,3 @@ B 5 -102.5 67.5 -97.5 72.5 {name=ph2b dir=in}
 T {ph2b} -75 64 0 0 0.2 0.2 {}
 T {@symname} 0 95 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -115 0 0 0.25 0.25 {hcenter=true}
-T {Generated from cells/heilo_doubler/heilo_doubler.tcl by tcl/schematic.tcl and not edited by hand} -80 130 0 0 0.1 0.1 {hide=instance}

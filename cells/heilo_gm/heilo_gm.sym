@@ -43,4 +43,3 @@ B 5 -102.5 47.5 -97.5 52.5 {name=ib dir=in}
 T {ib} -75 44 0 0 0.2 0.2 {}
 T {@symname} 0 75 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -95 0 0 0.25 0.25 {hcenter=true}
-T {Generated from cells/heilo_gm/heilo_gm.tcl by tcl/schematic.tcl and not edited by hand} -80 110 0 0 0.1 0.1 {hide=instance}

@@ -37,4 +37,3 @@ B 5 -102.5 57.5 -97.5 62.5 {name=ib dir=in}
 T {ib} -75 54 0 0 0.2 0.2 {}
 T {@symname} 0 85 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -105 0 0 0.25 0.25 {hcenter=true}
-T {Generated from cells/heilo_servo/heilo_servo.tcl by tcl/schematic.tcl and not edited by hand} -80 120 0 0 0.1 0.1 {hide=instance}

@@ -65,12 +65,12 @@ The rows that are unmet, and the parts not built yet, are listed with their reas
 ## Use
 
 ```
-make        # netlist every leaf from its source and print the typical results table
+make        # netlist every leaf schematic and print the typical results table
 make test   # the measurement code's tests, then signoff run on each configuration in signoff/
 make sim BENCH=range CORNER=tt
 ```
 
-The leaf cells are xschem schematics generated from cells/NAME/NAME.tcl by tcl/schematic.tcl. The levels above them are SPICE in spice/. The benches are in benches/, and the measurement code they share is in tcl/.
+Each leaf cell is an xschem schematic, cells/NAME/NAME.sch with its symbol, and is edited in xschem. `make netlist` writes build/netlist/NAME.spice from it and fails on any non-zero xschem exit, a missing netlist or a missing symbol. The levels above them are SPICE in spice/. The benches are in benches/, and the measurement code they share is in tcl/.
 
 ## Tools
 
