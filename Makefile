@@ -1,19 +1,41 @@
+CONFIG := signoff/heilo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := range thd noise settle offset gain iq stab start gmdc nodes pump
+TABLE := build/table/spec/table.md
 BENCH ?= range
 CORNER ?= tt
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# TYPICAL TABLE
+# signoff sim exits 1 for a missed row and for a bench that gave no figures alike. A missed
+# row is shown in the table and does not fail make; a row "not measured" means its bench
+# crashed or printed nothing, and fails it.
 all: netlist
-	tclsh tcl/table.tcl signoff/heilo.toml
+	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/table || status=$$?; \
+	if [ ! -f $(TABLE) ]; then echo "make: signoff sim wrote no table (exit $$status)"; exit 1; fi; \
+	echo; cat $(TABLE); echo; \
+	if grep -q '| not measured' $(TABLE); then \
+		echo "make: a bench failed to run; its rows read 'not measured'"; exit 1; fi; \
+	if [ $$status -eq 1 ] && grep '| missed' $(TABLE) | grep -vq '(stretch)'; then \
+		echo "make: every bench ran; the rows marked missed are not met at tt"; exit 0; fi; \
+	if [ $$status -ne 0 ]; then echo "make: signoff sim failed (exit $$status)"; exit 1; fi; \
+	echo "make: every bench ran and every binding row is met at tt"
 
 netlist:
 	tclsh tcl/netlist.tcl
 
+# SIGN-OFF
 test: netlist
 	tclsh tests/all.tcl
-	tclsh tcl/signoff_all.tcl $(CONFIGS)
+	@if [ -z "$(CONFIGS)" ]; then echo "make: no configuration in signoff/"; exit 1; fi; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || failed=1; \
+	done; \
+	exit $$failed
 
 sim: netlist
-	signoff sim signoff/heilo.toml $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -72,6 +72,16 @@ make sim BENCH=range CORNER=tt
 
 Each leaf cell is an xschem schematic, cells/NAME/NAME.sch with its symbol, and is edited in xschem. `make netlist` writes build/netlist/NAME.spice from it and fails on any non-zero xschem exit, a missing netlist or a missing symbol. The levels above them are SPICE in spice/. The benches are in benches/, and the measurement code they share is in tcl/.
 
+The typical table comes from `signoff sim signoff/heilo.toml $(BENCHES) --corner tt --out build/table`, with the benches listed in BENCHES in the Makefile, and make prints the build/table/spec/table.md that it writes. The offset rows run their 30 mismatch samples there too, which takes about half an hour on one core. signoff sim exits 1 both when a row is missed and when a bench fails to run, and 2 when it cannot read the configuration or does not know a bench. make tells the first two apart by the table's Status column, where the rows of a bench that crashed or printed nothing read "not measured". Every bench of the table has at least one row, so a crash always shows there.
+
+GNU make exits 0 or 2. On a failure it prints the reason and the failed step's own status (`Error 1`).
+
+| Command | Exit 0 | Exit 2 |
+|---|---|---|
+| `make` | every leaf was netlisted, and every bench of the table ran at tt and gave its figures. Rows marked missed are not met at tt, and the open ones stand in signoff/pending. | a netlist failed, a bench crashed or gave no figures, or signoff sim wrote no table |
+| `make test` | every Tcl test passed or is a listed known miss, and every `signoff run` ended in SIGNOFF PASS or SIGNOFF OPEN (everything that failed is pending) | a netlist or a Tcl test failed, or a `signoff run` ended in SIGNOFF FAIL or SIGNOFF ERROR |
+| `make sim` | every row of the bench that gates is met at that corner (a stretch row gates nothing) | a netlist failed, a row was missed (`Error 1`), the bench failed to run (`Error 1`, its rows not measured), or the configuration or bench name is wrong (`Error 2`) |
+
 ## Tools
 
 | Tool | Use |
