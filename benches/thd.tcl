@@ -37,13 +37,18 @@ bench::guard thd {
     if {abs($fundamental / $fullScale - 1) > 0.02} {
         error "the fundamental is [format %.1f [expr {1000 * $fundamental}]] mV, not 200 mV within 2%"
     }
-    set clock [lmap k {1 2 3 4} {expr {$k * 500e3}}]
-    set spurs [lmap line [meas::dft $times $out $clock 0.3e-3 2.3e-3] {meas::magnitude $line}]
+
+    # the window holds 1000 k +- 4 n periods of each line, so no line leaks into another
+    set products [meas::clock_products 500e3 $tone 4 3]
+    meas::whole_periods [concat $harmonics $products] 0.3e-3 2.3e-3
+    set spurs [lmap line [meas::dft $times $out $products 0.3e-3 2.3e-3] {meas::magnitude $line}]
+    lassign [meas::largest_line $products $spurs] spurFrequency
 }
 
 # FIGURES
 bench::figure thd_db [meas::thd $lines]
 bench::figure spur_dbc [meas::spur $spurs $fullScale]
+bench::figure spur_khz [expr {$spurFrequency / 1000.0}]
 bench::figure fund_mv [expr {1000 * $fundamental}]
 bench::figure vtune_v $vtune
 bench::figure fc_set_khz [expr {[dict get $setting fc] / 1000.0}]

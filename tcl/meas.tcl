@@ -1,7 +1,7 @@
 package provide meas 1.0
 
 namespace eval meas {
-    namespace export read_raw vector dft ratio fit_biquad thd spur settle drift worst search mean
+    namespace export read_raw vector dft ratio fit_biquad thd spur clock_products whole_periods largest_line settle drift worst search mean
 }
 
 # RAW FILES
@@ -210,6 +210,50 @@ proc meas::spur {amplitudes fullScale} {
     set largest [worst $amplitudes max]
     if {$largest <= 0 || $fullScale <= 0} { error "spur: needs lines and a full scale above zero" }
     return [expr {20.0 * log10($largest / $fullScale)}]
+}
+
+# Lines k*clock +- n*tone for k = 1 .. clockOrders and n = 0 .. toneOrders, in rising order.
+# Ripple on the triode gates modulates G, so the clock lines carry the tone as sidebands.
+proc meas::clock_products {clock tone clockOrders toneOrders} {
+    if {$clock <= 0 || $tone <= 0} { error "clock_products: clock and tone must be above zero" }
+    if {![string is integer -strict $clockOrders] || ![string is integer -strict $toneOrders] \
+        || $clockOrders < 1 || $toneOrders < 0} {
+        error "clock_products: orders must be whole numbers, at least 1 and 0"
+    }
+    set lines {}
+    for {set k 1} {$k <= $clockOrders} {incr k} {
+        for {set n 0} {$n <= $toneOrders} {incr n} {
+            foreach sign {-1 1} {
+                set frequency [expr {$k * $clock + $sign * $n * $tone}]
+                if {$frequency <= 0} {
+                    error "clock_products: line $k x $clock [expr {$sign < 0 ? "-" : "+"}] $n x $tone is not above zero"
+                }
+                lappend lines [expr {double($frequency)}]
+            }
+        }
+    }
+    return [lsort -real -unique $lines]
+}
+
+# Fails unless the window t0 .. t1 holds a whole number of periods of every frequency.
+proc meas::whole_periods {frequencies t0 t1} {
+    if {$t1 <= $t0} { error "whole_periods: window $t0 .. $t1 is empty" }
+    foreach frequency $frequencies {
+        set periods [expr {$frequency * ($t1 - $t0)}]
+        if {abs($periods - round($periods)) > 1e-6 * max(1.0, $periods)} {
+            error "whole_periods: $frequency Hz has [format %.4f $periods] periods in $t0 .. $t1"
+        }
+    }
+    return 1
+}
+
+# Frequency and amplitude of the largest line; the first one wins a tie.
+proc meas::largest_line {frequencies amplitudes} {
+    if {[llength $frequencies] != [llength $amplitudes] || [llength $frequencies] == 0} {
+        error "largest_line: [llength $frequencies] frequencies for [llength $amplitudes] amplitudes"
+    }
+    set largest [worst $amplitudes max]
+    return [list [lindex $frequencies [lsearch -exact -real $amplitudes $largest]] $largest]
 }
 
 # BIQUAD FIT

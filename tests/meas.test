@@ -99,6 +99,42 @@ test spur-largest-line "the largest clock line sets the spur" -body {
     expr {abs($spur + 60.0) < 0.1}
 } -result 1
 
+test spur-products-listed "clock lines and their tone sidebands, in rising order" -body {
+    list [meas::clock_products 500e3 2e3 1 1] [llength [meas::clock_products 500e3 2e3 4 3]]
+} -result {{498000.0 500000.0 502000.0} 28}
+
+test spur-mixing-product "a line at 2 x 500 kHz + 2 x 2 kHz sets the spur and its frequency" -body {
+    lassign [tones {{0.2 2000 0} {2e-5 1004000 40} {5e-6 500000 0} {4e-6 1496000 0}} 0 0.5e-3 2e-8] times values
+    set products [meas::clock_products 500e3 2e3 4 3]
+    meas::whole_periods $products 0 0.5e-3
+    set amplitudes [lmap line [meas::dft $times $values $products 0 0.5e-3] {meas::magnitude $line}]
+    lassign [meas::largest_line $products $amplitudes] frequency
+    list [expr {abs([meas::spur $amplitudes 0.2] + 80.0) < 0.1}] $frequency
+} -result {1 1004000.0}
+
+test spur-largest-both-orders "the largest line wins whether it lies below or above the other" -body {
+    list [meas::largest_line {498000 502000 1000000} {1e-5 3e-5 2e-5}] \
+        [meas::largest_line {498000 502000 1000000} {3e-5 1e-5 2e-5}] \
+        [meas::largest_line {498000 502000 1000000} {1e-5 2e-5 3e-5}]
+} -result {{502000 3e-5} {498000 3e-5} {1000000 3e-5}}
+
+test spur-whole-periods "0.3 to 2.3 ms holds whole periods of every line, 0.3 to 2.25 ms does not" -body {
+    set lines [concat {2000 4000 18000} [meas::clock_products 500e3 2e3 4 3]]
+    list [meas::whole_periods $lines 0.3e-3 2.3e-3] [catch {meas::whole_periods $lines 0.3e-3 2.25e-3}]
+} -result {1 1}
+
+test spur-lines-unmatched "amplitudes that do not match the frequencies fail" -body {
+    meas::largest_line {498000 500000} {1e-5}
+} -returnCodes error -match glob -result {largest_line: 2 frequencies for 1*}
+
+test spur-garbled-amplitude "an amplitude that is not a number fails" -body {
+    meas::largest_line {498000 500000} {1e-5 garbage}
+} -returnCodes error -match glob -result {worst: garbage*}
+
+test spur-negative-product "an order that reaches below zero fails" -body {
+    meas::clock_products 500e3 200e3 1 3
+} -returnCodes error -match glob -result {clock_products: line 1 x*}
+
 # BIQUAD FIT
 
 test fit-alone "f0, Q and H(0) of a known biquad within 1%" -body {
