@@ -3,7 +3,12 @@
 .param tone1=0 freq1=2k tone2=0 freq2=5k counter1=0
 .param clock_on=1 en_start=0 en_rise=1u en_fall=1 en_back=2
 
-xdut vdd 0 en clk vtune ipd iset outp outn vgate heilo
+xdut vdd 0 en clk vtune pin_pd pin_set outp outn vgate heilo
+
+* PIN CURRENT PROBES
+* i(vpin_pd) and i(vpin_set) are the currents drawn out of the two input pins.
+vpin_pd pin_pd ipd 0
+vpin_set pin_set iset 0
 
 * SUPPLY
 vsupply supply 0 {vdd}

@@ -1,7 +1,7 @@
 package provide meas 1.0
 
 namespace eval meas {
-    namespace export read_raw vector dft ratio fit_biquad thd spur clock_products whole_periods largest_line settle drift worst search mean
+    namespace export read_raw vector dft ratio fit_biquad thd spur clock_products whole_periods largest_line held_offset settle drift worst search mean
 }
 
 # RAW FILES
@@ -336,6 +336,34 @@ proc meas::drift {times values t0 t1} {
         error "drift: window $t0 .. $t1 holds no samples"
     }
     return [expr {[mean $second] - [mean $first]}]
+}
+
+# HELD OFFSET
+
+# Offset from a DC sweep of three points about the balanced input, with the output
+# (outp - outn), the currents drawn out of the ipd and iset pins, and the two common modes.
+# The transresistance and the offset are referred to the pin currents, so a leak at either
+# pin (the setpoint source's own resistance) is not read as offset.
+proc meas::held_offset {out ipd iset v1Cm voutCm} {
+    foreach name {out ipd iset v1Cm voutCm} {
+        set values [set $name]
+        if {[llength $values] != 3} {
+            error "held_offset: $name has [llength $values] points, not 3"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || $value != $value} {
+                error "held_offset: $name holds $value, not a number"
+            }
+        }
+    }
+    set difference [lmap a $ipd b $iset {expr {$a - $b}}]
+    set step [expr {[lindex $difference 2] - [lindex $difference 0]}]
+    if {$step == 0} { error "held_offset: the pin currents do not move over the sweep" }
+    set rt [expr {([lindex $out 2] - [lindex $out 0]) / $step}]
+    if {$rt <= 0} { error "held_offset: transresistance $rt is not above zero" }
+    set vos [expr {[lindex $out 1] - $rt * [lindex $difference 1]}]
+    return [dict create rt $rt vos $vos ios [expr {-$vos / $rt}] \
+        ipd [lindex $ipd 1] iset [lindex $iset 1] v1_cm [lindex $v1Cm 1] vout_cm [lindex $voutCm 1]]
 }
 
 # WORST CASE

@@ -223,6 +223,52 @@ test drift-slope "the drift of a ramp over a window is half its rise" -body {
     expr {abs([meas::drift $times $values 0 100] - 0.5) < 0.02}
 } -result 1
 
+# HELD OFFSET
+
+# Output of a channel of transresistance rt with an offset vos at the output, for pin currents.
+proc channel {rt vos ipd iset} {
+    return [lmap a $ipd b $iset {expr {$rt * ($a - $b) + $vos}}]
+}
+
+test offset-pin-leak "90 nA more out of iset than its source reads as no offset" -body {
+    set ipd {2.0006e-6 2.5006e-6 3.0006e-6}
+    set iset {2.59e-6 2.59e-6 2.59e-6}
+    set found [meas::held_offset [channel 80e3 0.0 $ipd $iset] $ipd $iset {0.9 1.0 1.1} {1.0 1.0 1.0}]
+    list [near [dict get $found rt] 80e3 1e-6] [expr {abs([dict get $found ios]) < 1e-12}] \
+        [dict get $found ipd] [dict get $found iset] [dict get $found v1_cm]
+} -result {1 1 2.5006e-6 2.59e-6 1.0}
+
+test offset-known-answer "1 mV at the output of 80 kOhm is -12.5 nA, and -1 mV is +12.5 nA" -body {
+    set ipd {2e-6 2.5e-6 3e-6}
+    set iset {2.59e-6 2.59e-6 2.59e-6}
+    set up [meas::held_offset [channel 80e3 1e-3 $ipd $iset] $ipd $iset {1 1 1} {1 1 1}]
+    set down [meas::held_offset [channel 80e3 -1e-3 $ipd $iset] $ipd $iset {1 1 1} {1 1 1}]
+    list [near [dict get $up ios] -12.5e-9 1e-6] [near [dict get $up vos] 1e-3 1e-6] \
+        [near [dict get $down ios] 12.5e-9 1e-6]
+} -result {1 1 1}
+
+test offset-transresistance-from-pins "the transresistance is taken over the pin current difference" -body {
+    # iset drifts by 0.5 uA over the sweep, so the difference moves by 0.5 uA, not 1 uA
+    set ipd {2e-6 2.5e-6 3e-6}
+    set iset {2.5e-6 2.75e-6 3e-6}
+    set found [meas::held_offset [channel 80e3 0.0 $ipd $iset] $ipd $iset {1 1 1} {1 1 1}]
+    near [dict get $found rt] 80e3 1e-6
+} -result 1
+
+test offset-short-sweep "a sweep of two points fails" -body {
+    meas::held_offset {0 1} {1 2} {0 0} {1 1} {1 1}
+} -returnCodes error -match glob -result {held_offset: out has 2 points*}
+
+test offset-garbled "a pin current that is not a number fails" -body {
+    meas::held_offset {0 1 2} {1e-6 nan 3e-6} {0 0 0} {1 1 1} {1 1 1}
+} -returnCodes error -match glob -result {held_offset: ipd holds nan*}
+
+test offset-inverted "an output that falls with ipd fails" -body {
+    set ipd {2e-6 2.5e-6 3e-6}
+    set iset {2.5e-6 2.5e-6 2.5e-6}
+    meas::held_offset [channel -80e3 0.0 $ipd $iset] $ipd $iset {1 1 1} {1 1 1}
+} -returnCodes error -match glob -result {held_offset: transresistance*}
+
 # WORST CASE
 
 test worst-max-both-orders "the largest of unequal values, in both orders" -body {
