@@ -27,33 +27,41 @@ xclk_hi vdd_hi 0 en_hi clk_hi ph1_hi ph2_hi ph1b_hi ph2b_hi heilo_clkgen
 xpump_hi vdd_hi 0 en_hi vtune_hi vgate_hi ph1_hi ph2_hi ph1b_hi ph2b_hi heilo_doubler
 
 * TRIODE GATE LOAD
-* Twelve gates a pair, as in three transconductors, with source and drain held near the cells' X level.
-vtriode triode_x 0 0.4
-xload_lo1 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_lo2 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_lo3 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_lo4 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_lo5 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_lo6 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_lo7 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_lo8 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_lo9 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_lo10 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_lo11 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_lo12 triode_x vgate_lo triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each doubler drives the triode gates of the three cells, biased as in the channel from
+* their own supply, so that the doubler's supply current stays its own. Their bias is
+* enabled from the start, so the doubler starts into cells already at their operating point.
+vsup_load supply_load 0 {vdd}
+rsup_load supply_load vdd_load 1
+ven_load en_load_src 0 {vdd}
+ren_load en_load_src en_load 200
 
-xload_hi1 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_hi2 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_hi3 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_hi4 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_hi5 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_hi6 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_hi7 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_hi8 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_hi9 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_hi10 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_hi11 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_hi12 triode_x vgate_hi triode_x 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=6.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias_lo vdd_load 0 en_load ib_tia1_lo ib_tia2_lo ib_servo_lo ib_gm1_lo ib_gm2_lo ib_gm3_lo ib_cmfb1_lo ib_cmfb2_lo vcm_lo heilo_bias
+xgmin_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo hold_lo hold_lo ib_gm1_lo heilo_gm
+xgmfwd_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo hold_lo hold_lo ib_gm2_lo heilo_gm
+xgmfb_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo vdd_load vdd_load ib_gm3_lo heilo_gm
+
+xbias_hi vdd_load 0 en_load ib_tia1_hi ib_tia2_hi ib_servo_hi ib_gm1_hi ib_gm2_hi ib_gm3_hi ib_cmfb1_hi ib_cmfb2_hi vcm_hi heilo_bias
+xgmin_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi hold_hi hold_hi ib_gm1_hi heilo_gm
+xgmfwd_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi hold_hi hold_hi ib_gm2_hi heilo_gm
+xgmfb_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi vdd_load vdd_load ib_gm3_hi heilo_gm
+
+* OUTPUTS HELD AT VCM
+* The common-mode feedback holds the integrator nodes at vcm in the channel.
+ehold_lo hold_lo 0 vcm_lo 0 1
+ehold_hi hold_hi 0 vcm_hi 0 1
+
+* UNUSED BIAS OUTPUTS
+* Held at 0.6 V, as by their own diodes, so that their mirrors stay in saturation.
+vtia1_lo ib_tia1_lo 0 0.6
+vtia2_lo ib_tia2_lo 0 0.6
+vservo_lo ib_servo_lo 0 0.6
+vcmfb1_lo ib_cmfb1_lo 0 0.6
+vcmfb2_lo ib_cmfb2_lo 0 0.6
+vtia1_hi ib_tia1_hi 0 0.6
+vtia2_hi ib_tia2_hi 0 0.6
+vservo_hi ib_servo_hi 0 0.6
+vcmfb1_hi ib_cmfb1_hi 0 0.6
+vcmfb2_hi ib_cmfb2_hi 0 0.6
 
 .control
 save v(vgate_lo) v(vgate_hi) v(ph1_hi) v(ph2_hi) v(vdd_hi) i(vsup_hi) i(vtune_hi)
