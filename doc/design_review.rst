@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started. Concrete cases were worked through it by hand against the kit's model files, and only faults that could be shown were kept. The plan was fixed before the cells were designed. A second reading of the plan and the specification later added cases C1 to C4. Each row names the test or run that covers it. Rows whose part comes later stand in signoff/pending.
+The plan was reviewed before design work started. Concrete cases were worked through it by hand against the kit's model files, and only faults that could be shown were kept. The plan was fixed before the cells were designed. A second reading of the plan and the specification later added cases C1 to C4, and reading the first cut back against its benches added C5 to C10. Each row names the test or run that covers it. Rows whose part comes later stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,33 @@ The plan was reviewed before design work started. Concrete cases were worked thr
      - major
      - tia_pm and servo_pm are taken with ipd and iset at 0.1 and 5 uA, in all four combinations, and the worst is judged.
      - stab bench.
+   * - C5
+     - A leaf schematic edited in xschem was overwritten at the next ``make netlist``, which rewrote every .sch from its Tcl source before netlisting, and CI failed any schematic that differed from that source. An edit made in xschem could never reach a simulation.
+     - major
+     - Each cells/NAME/NAME.sch is its own source, edited in xschem. The generator and the Tcl sources are removed, and CI no longer regenerates and compares. Netlisting fails on any non-zero xschem exit, a missing netlist, a netlist without its .subckt, or a missing symbol.
+     - ``make netlist`` in CI, ahead of every bench.
+   * - C6
+     - signoff sim exits 1 both for a missed row and for a bench that crashed. The typical table passed that status on, so ``make`` failed on the first cut (noise missed at tt) exactly as it would for a crash, and the two could not be told apart.
+     - minor
+     - The Makefile calls signoff sim and signoff run directly. ``make`` fails when a bench gives no figures (its rows read not measured) or no table is written, and shows missed rows in the table without failing. The README gives the exit status of make, make test and make sim.
+     - ``make`` at tt; every bench of the table has a row, so a crash shows as not measured.
+   * - C7
+     - The spur was read only at k x 500 kHz. Ripple on vgate modulates G, so the 2 kHz tone appears as sidebands at k x 500 kHz +- n x 2 kHz, and a spur sitting in a sideband was never measured.
+     - major
+     - The spur is the largest of the 28 lines k x 500 kHz +- n x 2 kHz (k = 1 to 4, n = 0 to 3) against the 200 mV full scale. The bench checks that its 0.3 to 2.3 ms window holds whole periods of every line (1000 k +- 4 n) and prints the frequency of the largest as spur_khz.
+     - Row spur (thd bench); Tcl tests spur-mixing-product, spur-largest-both-orders, spur-whole-periods.
+   * - C8
+     - The 10 MOhm across the setpoint source draws ref/10 MOhm (80 to 98 nA) out of the iset pin, which the offset bench read as -6 to -8 mV of standing output offset. At tt the iset pin gives 2.589 uA for a 2.5 uA source.
+     - major
+     - The resistor stays, since a real setpoint source can have it. A 0 V source in series with each input pin measures the currents that leave ipd and iset, and the offset is referred to them: their difference times the held transresistance is taken off the output. The pin currents are printed.
+     - Row offset (offset bench, 30 samples at tt), figures ipd_pin_ua and iset_pin_ua; Tcl tests offset-pin-leak, offset-known-answer, offset-transresistance-from-pins.
+   * - C9
+     - The offset bench's held transresistance spreads from 68.4 to 84.5 kOhm over its 30 mismatch samples at tt (``signoff sim signoff/heilo.toml offset --corner tt``, commit f86df13), and no row held the transresistance or the common-mode match under mismatch.
+     - major
+     - The offset bench also finds the 6 kHz held setting and takes the transresistance there, and prints the common modes of v1 and vout at both settings. Rows rt_mm_3k and rt_mm_6k (76 to 84 kOhm) and cm_match_mm (at most 10 mV) hold every sample.
+     - Rows rt_mm_3k, rt_mm_6k and cm_match_mm (offset bench, 30 samples at tt), pending until the mismatch is closed.
+   * - C10
+     - The doubler bench loaded vgate with twelve gates of L = 6.3 um, while the cells have four triode segments of 3.7 um each, so its ripple and settling were for a load that no longer existed and would not follow a redesign.
+     - minor
+     - Each doubler drives the three heilo_gm cells themselves, biased from heilo_bias as in the channel, with their triode gates on vgate, inputs at vcm and outputs held at vcm.
+     - Row vgate_ripple (pump bench).

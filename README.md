@@ -58,6 +58,19 @@ Every row of the specification and the project's own rows, at the worst corner (
 | noise_cells | cells' share of the noise (budget) | at most 150 uV | 297 uV | ff_cold | missed (stretch) |
 | vgate_ripple | ripple on vgate (budget) | at most 5 mV | 0.54 mV | ff_cold | met (stretch) |
 
+The spur, offset and doubler benches have changed since that run, and three mismatch rows were added (design review, C7 to C10). The spur is now the largest line at k x 500 kHz +- n x 2 kHz (k = 1 to 4, n = 0 to 3), since ripple on vgate puts the 2 kHz tone on sidebands of the clock lines. The offset is referred to the currents that leave the ipd and iset pins, so the 10 MOhm across the setpoint source no longer reads as offset, and the doubler bench drives the three transconductor cells themselves. Until the next CI run, their figures at tt alone are these, from `signoff sim signoff/heilo.toml BENCH --corner tt` on commit f86df13.
+
+| Row | What | Limit | At tt | Status |
+|---|---|---|---|---|
+| spur | largest clock line or tone sideband | at most -60 dBc | -126.1 dBc, at 498 kHz | met |
+| offset | input-referred offset from the pin currents, 3 sigma of 30 samples | within 0.4 uA | 2.1 uA | missed (pending) |
+| rt_mm_3k | held transresistance at the 3 kHz setting, each of 30 samples | 76 to 84 kOhm | 68.4 to 84.5 kOhm | missed (pending) |
+| rt_mm_6k | held transresistance at the 6 kHz setting, each of 30 samples | 76 to 84 kOhm | 73.0 to 83.5 kOhm | missed (pending) |
+| cm_match_mm | common mode of v1 against vout, held circuit, each of 30 samples at both settings | at most 10 mV | 15.9 mV | missed (pending) |
+| vgate_ripple | ripple on vgate with the three cells as its load (budget) | at most 5 mV | 0.41 mV | met (stretch) |
+
+The mismatch rows run on the held circuit, with the clock stopped and vgate set through its probe pin, so the doubler's ripple and its own mismatch are left out of them.
+
 Full-scale signals are handled up to the 6 kHz setting. Above it the cells' gm outgrows their branch bias, so the gain bench runs at vtune = 0.2 VDD, near the 6 kHz setting at every corner.
 
 The rows that are unmet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
@@ -72,13 +85,13 @@ make sim BENCH=range CORNER=tt
 
 Each leaf cell is an xschem schematic, cells/NAME/NAME.sch with its symbol, and is edited in xschem. `make netlist` writes build/netlist/NAME.spice from it and fails on any non-zero xschem exit, a missing netlist or a missing symbol. The levels above them are SPICE in spice/. The benches are in benches/, and the measurement code they share is in tcl/.
 
-The typical table comes from `signoff sim signoff/heilo.toml $(BENCHES) --corner tt --out build/table`, with the benches listed in BENCHES in the Makefile, and make prints the build/table/spec/table.md that it writes. The offset rows run their 30 mismatch samples there too, which takes about half an hour on one core. signoff sim exits 1 both when a row is missed and when a bench fails to run, and 2 when it cannot read the configuration or does not know a bench. make tells the first two apart by the table's Status column, where the rows of a bench that crashed or printed nothing read "not measured". Every bench of the table has at least one row, so a crash always shows there.
+The typical table comes from `signoff sim signoff/heilo.toml $(BENCHES) --corner tt --out build/table`, with the benches listed in BENCHES in the Makefile, and make prints the build/table/spec/table.md that it writes. The offset bench runs its 30 mismatch samples there too, about 12 minutes on one core. signoff sim exits 1 both when a row is missed and when a bench fails to run, and 2 when it cannot read the configuration or does not know a bench. make tells the first two apart by the table's Status column, where the rows of a bench that crashed or printed nothing read "not measured". Every bench of the table has at least one row, so a crash always shows there.
 
 GNU make exits 0 or 2. On a failure it prints the reason and the failed step's own status (`Error 1`).
 
 | Command | Exit 0 | Exit 2 |
 |---|---|---|
-| `make` | every leaf was netlisted, and every bench of the table ran at tt and gave its figures. Rows marked missed are not met at tt, and the open ones stand in signoff/pending. | a netlist failed, a bench crashed or gave no figures, or signoff sim wrote no table |
+| `make` | every leaf was netlisted, and every bench of the table ran at tt and gave its figures. Rows marked missed are not met at tt, and the open ones stand in signoff/pending. | a netlist failed, a bench crashed or gave no figures, signoff sim wrote no table, or it failed with no row missed (an unreadable configuration, for example) |
 | `make test` | every Tcl test passed or is a listed known miss, and every `signoff run` ended in SIGNOFF PASS or SIGNOFF OPEN (everything that failed is pending) | a netlist or a Tcl test failed, or a `signoff run` ended in SIGNOFF FAIL or SIGNOFF ERROR |
 | `make sim` | every row of the bench that gates is met at that corner (a stretch row gates nothing) | a netlist failed, a row was missed (`Error 1`), the bench failed to run (`Error 1`, its rows not measured), or the configuration or bench name is wrong (`Error 2`) |
 
