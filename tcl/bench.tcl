@@ -172,8 +172,14 @@ proc bench::transimpedance {run f} {
 proc bench::open_held {name} {
     variable vdd
     set vdd [setting SIGNOFF_VDD]
-    open_deck $name ".param vgate_set=[expr {$vdd + 0.3}]\nvhold vgate 0 {vgate_set}"
-    set_parameters [list clock_on 0 ac_pd 1 en_start $vdd]
+    set deck [open_deck $name ".param vgate_set=[expr {$vdd + 0.3}]\nvhold vgate 0 {vgate_set}"]
+    set_parameters [held_parameters]
+    return $deck
+}
+
+proc bench::held_parameters {} {
+    variable vdd
+    return [list clock_on 0 ac_pd 1 en_start $vdd]
 }
 
 proc bench::held_fit {vgate} {
