@@ -15,7 +15,10 @@ test: netlist
 sim: netlist
 	signoff sim signoff/heilo.toml $(BENCH) --corner $(CORNER)
 
+budget: netlist
+	tclsh tcl/budget_report.tcl
+
 clean:
 	rm -rf build
 
-.PHONY: all netlist test sim clean
+.PHONY: all netlist test sim budget clean

@@ -68,6 +68,7 @@ The rows that are unmet, and the parts not built yet, are listed with their reas
 make        # netlist every leaf from its source and print the typical results table
 make test   # the measurement code's tests, then signoff run on each configuration in signoff/
 make sim BENCH=range CORNER=tt
+make budget # each device's share of the offset and the noise at tt, into doc/budget.md
 ```
 
 The leaf cells are xschem schematics generated from cells/NAME/NAME.tcl by tcl/schematic.tcl. The levels above them are SPICE in spice/. The benches are in benches/, and the measurement code they share is in tcl/.
