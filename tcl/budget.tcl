@@ -558,6 +558,13 @@ proc budget::read_table {path columns} {
     return $rows
 }
 
+proc budget::write_table {path header rows} {
+    set channel [open $path w]
+    puts $channel [join $header \t]
+    foreach row $rows { puts $channel [join $row \t] }
+    close $channel
+}
+
 # Figures that a bench printed as 'name = number' in its log, for the names asked for.
 proc budget::read_figures {path names} {
     set figures {}
@@ -570,4 +577,59 @@ proc budget::read_figures {path names} {
         }
     }
     return $figures
+}
+
+# HELD CIRCUIT WITH GATE SOURCES
+
+# Opens the held circuit of tcl/bench.tcl on a copy of the cells with gate sources. Returns a
+# dict: deck, paths (as hierarchy gives), cells and devices (as devices gives).
+proc budget::open_gated {name} {
+    set folder [bench::setting SIGNOFF_DIR]
+    set gated [gate_sources [slurp [bench::setting SIGNOFF_NETLIST]]]
+    set copy [file join $folder cells_gated.spice]
+    set channel [open $copy w]
+    puts -nonewline $channel [dict get $gated text]
+    close $channel
+    # the held deck reads the cells through this setting
+    set ::env(SIGNOFF_NETLIST) $copy
+    set deck [bench::open_held $name]
+
+    # the hierarchy from the deck and everything it includes but the kit
+    set texts [list [slurp $deck]]
+    foreach line [lines [lindex $texts 0]] {
+        if {[regexp -nocase {^\.include\s+(\S+)$} $line -> path] && $path ne [bench::setting SIGNOFF_HEADER]} {
+            lappend texts [slurp $path]
+        }
+    }
+    set paths [hierarchy $texts]
+    return [dict create deck $deck paths $paths cells [dict get $gated cells] \
+        devices [devices $paths [dict get $gated cells] [dict get $gated devices]]]
+}
+
+# Instance parameters of each device from the running session: a dict path -> name -> value.
+proc budget::device_values {devices models names} {
+    set values {}
+    dict for {path device} $devices {
+        set model [dict get $device model]
+        if {![dict exists $models devices $model element]} { error "the kit's $model has no MOSFET line" }
+        set element m.[dict get $device simulated].[dict get $models devices $model element]
+        set reply [session::send "print [join [lmap name $names { string cat @$element\[$name\] }]]"]
+        set found {}
+        foreach {-> name value} [regexp -all -inline -line {^@\S+\[(\w+)\]\s*=\s*(\S+)\s*$} $reply] {
+            dict set found $name $value
+        }
+        foreach name $names {
+            if {![dict exists $found $name] || ![is_number [dict get $found $name]]} {
+                error "no $name for $element: $reply"
+            }
+        }
+        dict set values $path $found
+    }
+    return $values
+}
+
+proc budget::read_kit {} {
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    return [read_models [slurp [file join $kit models_fet.spice]] [slurp [file join $kit models_global.spice]]]
 }

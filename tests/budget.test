@@ -231,13 +231,11 @@ test largest-both-orders "the largest share comes first in both orders" -body {
 
 set tables [makeDirectory tables]
 
-test table-read "rows of a table as dicts" -body {
+test table-read "a written table reads back as rows of dicts" -body {
     set path [file join $tables good.tsv]
-    set channel [open $path w]
-    puts $channel "device\tshare_na\nxm1\t3.5\nxm2\t1.5"
-    close $channel
+    budget::write_table $path {device share_na} {{xm1 3.5} {{xm2[1]} 1.5}}
     budget::read_table $path {device share_na}
-} -result {{device xm1 share_na 3.5} {device xm2 share_na 1.5}}
+} -result {{device xm1 share_na 3.5} {device {xm2[1]} share_na 1.5}}
 
 test table-short-row "a row with a missing field fails" -body {
     set path [file join $tables short.tsv]
