@@ -7,64 +7,27 @@ source [file join $bench::root tcl budget.tcl]
 set step 1e-4             ;# V, gate step of the finite-difference check
 set checked 2             ;# devices checked by finite differences
 
-proc write_table {path header rows} {
-    set channel [open $path w]
-    puts $channel [join $header \t]
-    foreach row $rows { puts $channel [join $row \t] }
-    close $channel
-}
-
 bench::guard budget {
     set folder [bench::setting SIGNOFF_DIR]
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
-    set models [budget::read_models [budget::slurp [file join $kit models_fet.spice]] \
-        [budget::slurp [file join $kit models_global.spice]]]
-
-    # GATE SOURCES
-    set gated [budget::gate_sources [budget::slurp [bench::setting SIGNOFF_NETLIST]]]
-    set copy [file join $folder cells_gated.spice]
-    set channel [open $copy w]
-    puts -nonewline $channel [dict get $gated text]
-    close $channel
-    # the held deck reads the cells through this setting
-    set ::env(SIGNOFF_NETLIST) $copy
-    set deck [bench::open_held budget]
-
-    # the hierarchy from the deck and everything it includes but the kit
-    set texts [list [budget::slurp $deck]]
-    foreach line [budget::lines [lindex $texts 0]] {
-        if {[regexp -nocase {^\.include\s+(\S+)$} $line -> path] && $path ne [bench::setting SIGNOFF_HEADER]} {
-            lappend texts [budget::slurp $path]
-        }
-    }
-    set paths [budget::hierarchy $texts]
-    set devices [budget::devices $paths [dict get $gated cells] [dict get $gated devices]]
+    set models [budget::read_kit]
+    set held [budget::open_gated budget]
+    set deck [dict get $held deck]
+    set paths [dict get $held paths]
+    set devices [dict get $held devices]
     set simulated {}
     dict for {path device} $devices { dict set simulated [dict get $device simulated] $path }
 
     # SIZES AND SIGMA
-    dict for {path device} $devices {
-        set model [dict get $device model]
-        if {![dict exists $models devices $model element]} { error "the kit's $model has no MOSFET line" }
-        set element m.[dict get $device simulated].[dict get $models devices $model element]
-        set reply [session::send "print @$element\[w\] @$element\[l\] @$element\[nf\]"]
-        set size {}
-        foreach {-> name value} [regexp -all -inline -line {^@\S+\[(\w+)\]\s*=\s*(\S+)\s*$} $reply] {
-            dict set size $name $value
-        }
-        foreach name {w l nf} {
-            if {![dict exists $size $name] || ![string is double -strict [dict get $size $name]]} {
-                error "no $name for $element: $reply"
-            }
-        }
-        set w [expr {1e6 * [dict get $size w]}]
-        set l [expr {1e6 * [dict get $size l]}]
+    dict for {path values} [budget::device_values $devices $models {w l nf delvto}] {
+        set w [expr {1e6 * [dict get $values w]}]
+        set l [expr {1e6 * [dict get $values l]}]
         if {$w < 0.1 || $w > 1000 || $l < 0.1 || $l > 100} { error "$path reads W $w um and L $l um" }
+        set nf [expr {int(round([dict get $values nf]))}]
         dict set devices $path w $w
         dict set devices $path l $l
-        dict set devices $path nf [dict get $size nf]
-        dict set devices $path sigma [budget::sigma $models $model $w $l [dict get $size nf] [dict get $device mult]]
+        dict set devices $path nf $nf
+        dict set devices $path delvto [dict get $values delvto]
+        dict set devices $path sigma [budget::sigma $models [dict get $devices $path model] $w $l $nf [dict get $devices $path mult]]
     }
 
     # NOISE AT 6 kHz
@@ -120,12 +83,13 @@ dict for {path device} $devices {
     lappend rows [list $path [dict get $device block] [dict get $device model] \
         [format %.4g [dict get $device w]] [format %.4g [dict get $device l]] [dict get $device nf] \
         [dict get $device mult] [format %.6g [expr {1e3 * [dict get $device sigma]}]] \
-        [format %.6g [dict get $device sens]] [format %.6g [expr {1e9 * [dict get $device share]}]]]
+        [format %.6g [dict get $device sens]] [format %.6g [expr {1e9 * [dict get $device share]}]] \
+        [format %.6g [expr {1e3 * [dict get $device delvto]}]]]
 }
-write_table [file join $folder offset.tsv] {device block model w_um l_um nf mult sigma_mv sens_v_per_v share_na} $rows
+budget::write_table [file join $folder offset.tsv] {device block model w_um l_um nf mult sigma_mv sens_v_per_v share_na delvto_mv} $rows
 
 set rows {}
-set cells [dict get $gated cells]
+set cells [dict get $held cells]
 dict for {path square} [dict get $noise devices] {
     if {[dict exists $simulated $path]} {
         set name [dict get $simulated $path]
@@ -142,7 +106,7 @@ dict for {path square} [dict get $noise devices] {
     }
     lappend rows [list $name $block $model [format %.6g [expr {1e6 * sqrt($square)}]]]
 }
-write_table [file join $folder noise.tsv] {device block model noise_uv} $rows
+budget::write_table [file join $folder noise.tsv] {device block model noise_uv} $rows
 
 # FIGURES
 set shares [dict values [dict map {path device} $devices { dict get $device share }]]
@@ -155,5 +119,6 @@ bench::figure vn_uv [expr {1e6 * sqrt([dict get $noise total])}]
 bench::figure vgate_fast_v [dict get $fast vgate]
 bench::figure fc_fast_khz [expr {[dict get $fast fc] / 1000.0}]
 bench::figure mosfets [dict size $devices]
+bench::figure vos_nominal_mv [expr {1e3 * $vos}]
 bench::note "offset: threshold mismatch of the MOSFETs alone; resistor and capacitor mismatch are left out"
 bench::note "noise: a .noise estimate on the held circuit; the doubler's own noise and ripple are left out"
