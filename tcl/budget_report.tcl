@@ -10,7 +10,10 @@ cd $root
 
 set samples 10
 set folder build/budget
-set command [list signoff sim signoff/heilo.toml budget offset --corner tt --samples $samples -j 2 --out $folder]
+# two commands, since --samples would sample every bench named with it
+set commands [list \
+    [list signoff sim signoff/heilo.toml budget --corner tt --out $folder/budget] \
+    [list signoff sim signoff/heilo.toml offset draws --corner tt --samples $samples -j 2 --out $folder/samples]]
 set covered 0.999         ;# share of the variance that the document's device tables list
 set document doc/budget.md
 
@@ -72,23 +75,35 @@ proc chi_square {degrees probability} {
 set revision [string trim [exec git rev-parse --short=7 HEAD]]
 set changed [string trim [exec git status --porcelain --untracked-files=no -- . ":!$document"]]
 set source [expr {$changed eq "" ? "commit $revision" : "commit $revision with uncommitted changes"}]
-puts [join $command]
 # signoff sim exits non-zero on a missed row, so the runs are judged by what they wrote
-catch {exec {*}$command >@ stdout 2>@ stderr}
+foreach command $commands {
+    puts [join $command]
+    catch {exec {*}$command >@ stdout 2>@ stderr}
+}
 
-set run [file join $folder spec budget tt]
+set run [file join $folder budget spec budget tt]
 set figures [budget::read_figures [file join $run command.log] \
-    {ios_sigma_ua ios_nominal_ua rt_held_kohm vgate_slow_v fc_slow_khz vn_uv vgate_fast_v fc_fast_khz mosfets}]
+    {ios_sigma_ua ios_nominal_ua vos_nominal_mv rt_held_kohm vgate_slow_v fc_slow_khz vn_uv vgate_fast_v fc_fast_khz mosfets}]
 set offset [budget::read_table [file join $run offset.tsv] \
-    {device block model w_um l_um nf mult sigma_mv sens_v_per_v share_na}]
+    {device block model w_um l_um nf mult sigma_mv sens_v_per_v share_na delvto_mv}]
 set noise [budget::read_table [file join $run noise.tsv] {device block model noise_uv}]
-set notes [lmap line [split [budget::slurp [file join $run command.log]] \n] {
-    expr {[string match "note: check of *" $line] ? [string range $line 6 end] : [continue]}
-}]
+set checks {}
+foreach line [split [budget::slurp [file join $run command.log]] \n] {
+    if {[regexp {^note: check of (\S+): sens (\S+) V/V, finite difference (\S+) V/V$} $line -> device sens step]} {
+        lappend checks [list [short $device] $sens $step]
+    }
+}
+if {![llength $checks]} { error "the budget run printed no finite-difference check" }
 set draws {}
+set shifts {}
 for {set sample 1} {$sample <= $samples} {incr sample} {
-    lappend draws [budget::read_figures [file join $folder spec offset tt_sample_$sample command.log] \
+    lappend draws [budget::read_figures [file join $folder samples spec offset tt_sample_$sample command.log] \
         {ios_ua vos_mv rt_held_kohm vgate_v}]
+    set shift {}
+    foreach row [budget::read_table [file join $folder samples spec draws tt_sample_$sample draws.tsv] {device delvto_mv}] {
+        dict set shift [dict get $row device] [dict get $row delvto_mv]
+    }
+    lappend shifts $shift
 }
 
 # OFFSET
@@ -152,6 +167,26 @@ set nominal [dict get $figures ios_nominal_ua]
 set resistances [lmap draw $draws { dict get $draw rt_held_kohm }]
 set inside [expr {$sigma >= $lowest && $sigma <= $highest}]
 
+# each sample's offset from the budget's sensitivities and that sample's threshold shifts
+set predictions {}
+foreach shift $shifts {
+    if {[dict size $shift] != [llength $offset]} {
+        error "a sample lists [dict size $shift] threshold shifts for [llength $offset] MOSFETs"
+    }
+    set vos [dict get $figures vos_nominal_mv]
+    foreach row $offset {
+        set device [dict get $row device]
+        if {![dict exists $shift $device]} { error "a sample has no threshold shift for $device" }
+        set vos [expr {$vos + [dict get $row sens_v_per_v] * ([dict get $shift $device] - [dict get $row delvto_mv])}]
+    }
+    lappend predictions $vos
+}
+set misses [lmap draw $draws prediction $predictions { expr {$prediction - [dict get $draw vos_mv]} }]
+set missRms [budget::rss $misses]
+set missRms [expr {$missRms / sqrt($samples)}]
+set missLargest [tcl::mathfunc::max {*}[lmap miss $misses { expr {abs($miss)} }]]
+set vosSpread [math::statistics::stdev [lmap draw $draws { dict get $draw vos_mv }]]
+
 # DOCUMENT
 lassign [leading $offsetRows share $covered] kept restCount restShare
 set offsetTable [lmap row $kept {
@@ -165,13 +200,14 @@ set noiseTable [lmap row $noiseKept {
 set sampleTable {}
 for {set sample 1} {$sample <= $samples} {incr sample} {
     set draw [lindex $draws [expr {$sample - 1}]]
-    lappend sampleTable [list $sample [figure [dict get $draw ios_ua]] [figure [dict get $draw vos_mv]] \
-        [figure [dict get $draw rt_held_kohm]] [format %.4f [dict get $draw vgate_v]]]
+    lappend sampleTable [list $sample [figure [dict get $draw ios_ua]] [format %.1f [dict get $draw vos_mv]] \
+        [format %.1f [lindex $predictions [expr {$sample - 1}]]] [format %.1f [dict get $draw rt_held_kohm]] \
+        [format %.4f [dict get $draw vgate_v]]]
 }
 
 set text "# Offset and noise budget
 
-This file is generated by `make budget` from $source, with `[join $command]`. Its figures are at tt, on the schematics with estimated wire loads.
+This file is generated by `make budget` from $source, with `[join [lindex $commands 0]]` and `[join [lindex $commands 1]]`. Its figures are at tt, on the schematics with estimated wire loads.
 
 We budget the two rows that the channel misses by device. The offset row is taken at the 3 kHz setting, where G is least, and the noise row at the 6 kHz setting. Both come from the held circuit, with the clock stopped and vgate set through its probe pin, so the doubler's own noise and ripple are left out.
 
@@ -181,7 +217,7 @@ We budget the two rows that the channel misses by device. The offset row is take
 | input-referred offset, 3 sigma | [figure [expr {3 * $sigma}]] uA | 0.4 uA |
 | offset without mismatch | [figure $nominal] uA | |
 | output noise, 10 Hz to 10 kHz | [figure [dict get $figures vn_uv]] uV | 200 uV |
-| held transresistance at the 3 kHz setting | [figure [dict get $figures rt_held_kohm]] kOhm | |
+| held transresistance at the 3 kHz setting | [format %.1f [dict get $figures rt_held_kohm]] kOhm | |
 | 3 kHz setting | vgate [format %.4f [dict get $figures vgate_slow_v]] V, [figure [dict get $figures fc_slow_khz]] kHz | |
 | 6 kHz setting | vgate [format %.4f [dict get $figures vgate_fast_v]] V, [figure [dict get $figures fc_fast_khz]] kHz | |
 
@@ -194,7 +230,9 @@ We budget the two rows that the channel misses by device. The offset row is take
 - A block is an instance under xdut, xdut.xcore or xdut.xfront.
 - Resistor and capacitor mismatch are left out.
 
-sens runs in an ngspice process of its own, because it leaves the kit's devices unusable. Checked against a finite step of the gate source on the largest shares: [join $notes {; }].
+sens runs in an ngspice process of its own, because it leaves the kit's devices unusable. The largest shares are checked against a small step of their gate source in the budget's own session:
+
+[table {Device {sens (V/V)} {Gate step (V/V)}} $checks]
 
 ## Offset by block
 
@@ -218,13 +256,15 @@ These devices carry [figure [expr {100.0 * $covered}]]% of the noise power. The 
 
 ## Check against the offset bench
 
-The same command ran the offset bench on $samples fixed-seed samples at tt, each with the kit's mismatch switched on.
+The second command ran the offset bench on $samples fixed-seed samples at tt, each with the kit's mismatch switched on. The draws bench read the threshold shift of every MOSFET in the same samples, and the budget's sensitivities turn those shifts into a predicted output offset (vos) for each sample.
 
-[table {Sample {Offset (uA)} {vos (mV)} {Transresistance (kOhm)} {vgate (V)}} $sampleTable]
+[table {Sample {Offset (uA)} {vos (mV)} {Predicted vos (mV)} {Transresistance (kOhm)} {vgate (V)}} $sampleTable]
+
+The predictions miss the bench by [format %.1f $missRms] mV rms and [format %.1f $missLargest] mV at most, on a spread of [format %.1f $vosSpread] mV in vos.
 
 The samples have a mean of [figure $mean] uA and a standard deviation of [figure $spread] uA. With $samples samples the population's sigma lies between [figure $lowest] and [figure $highest] uA at 95% confidence, and the budget's 1 sigma of [figure $sigma] uA lies [expr {$inside ? {inside} : {outside}}] that range. The mean differs from the offset without mismatch ([figure $nominal] uA) by [figure [expr {abs($mean - $nominal) / $error}] 2] standard errors of the mean.
 
-The samples carry what the budget leaves out. Resistor and capacitor mismatch are drawn, each sample searches its own 3 kHz setting, and each divides by its own transresistance, which spreads from [figure [tcl::mathfunc::min {*}$resistances]] to [figure [tcl::mathfunc::max {*}$resistances]] kOhm here against [figure [dict get $figures rt_held_kohm]] kOhm in the budget. The budget is linear, so it also misses the compression of the largest output offsets.
+The samples carry what the budget leaves out. Resistor and capacitor mismatch are drawn, each sample searches its own 3 kHz setting, and each divides by its own transresistance, which spreads from [format %.1f [tcl::mathfunc::min {*}$resistances]] to [format %.1f [tcl::mathfunc::max {*}$resistances]] kOhm here against [format %.1f [dict get $figures rt_held_kohm]] kOhm in the budget. The budget is also linear about the operating point without mismatch.
 "
 
 set channel [open $document w]
