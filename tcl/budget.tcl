@@ -318,7 +318,6 @@ proc budget::sigma {models model w l nf mult} {
 # parameters and defaults, the sample switches and the globals. Names found nowhere are corner
 # shifts, which sigma's difference cancels, so they read as zero.
 proc budget::evaluate {expression scope device globals draw depth} {
-    variable switches
     variable functions
     if {$depth > 20} { error "expression nests too deep: $expression" }
     set text [string trim [string tolower $expression] " '\{\}"]

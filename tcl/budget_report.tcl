@@ -223,7 +223,7 @@ We budget the two rows that the channel misses by device. The offset row is take
 
 ## Method
 
-- Each MOSFET of a copy of the cells gets a 0 V source in series with its gate, and ngspice's sens of v(outp,outn) gives the output's sensitivity to every gate in one analysis. A threshold step moves the output as a gate step of the same size does.
+- Each MOSFET of a copy of the cells gets a 0 V source in series with its gate, and ngspice's sens of v(outp,outn) gives the output's sensitivity to every gate in one analysis. A rise of the threshold moves the output as a fall of the gate by the same step does, and dVout/dVt is signed that way.
 - A device's threshold sigma is the step of the kit's delvto expression for one unit of its AGAUSS draw, read from models_fet.spice and models_global.spice and evaluated for the device's W, L, nf and mult.
 - A device's share is its sensitivity times its sigma, divided by the held transresistance at the same setting. Shares add in rss, as independent draws do.
 - The output noise of each device is its .noise contribution integrated from 10 Hz to 10 kHz.
@@ -240,7 +240,7 @@ sens runs in an ngspice process of its own, because it leaves the kit's devices 
 
 ## Largest offset shares
 
-[table {Device Model {W / L (um)} nf {Vt sigma (mV)} {Sensitivity (V/V)} {1 sigma (nA)}} $offsetTable]
+[table {Device Model {W / L (um)} nf {Vt sigma (mV)} {dVout/dVt (V/V)} {1 sigma (nA)}} $offsetTable]
 
 These devices carry [figure [expr {100.0 * $covered}]]% of the variance. The other $restCount MOSFETs add [figure $restShare] nA in rss.
 
@@ -275,7 +275,7 @@ close $channel
 puts "\nOffset at the 3 kHz setting, 1 sigma, input-referred: [figure $sigma] uA (3 sigma [figure [expr {3 * $sigma}]] uA)\n"
 puts [table {Block MOSFETs {1 sigma (uA)} {Share of variance (%)}} $offsetBlocks]
 puts ""
-puts [table {Device Block Model {W / L (um)} nf {Vt sigma (mV)} {Sensitivity (V/V)} {1 sigma (nA)}} [lmap row [lsort -real -decreasing -index end [lmap row $offsetRows {
+puts [table {Device Block Model {W / L (um)} nf {Vt sigma (mV)} {dVout/dVt (V/V)} {1 sigma (nA)}} [lmap row [lsort -real -decreasing -index end [lmap row $offsetRows {
     list [dict get $row device] [dict get $blocks [dict get $row path]] [dict get $row model] [dict get $row size] \
         [dict get $row nf] [dict get $row sigma] [dict get $row sens] [dict get $row share]
 }]] { lreplace $row end end [figure [lindex $row end]] }]]
