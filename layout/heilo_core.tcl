@@ -1,0 +1,701 @@
+# GEOMETRY HELPERS
+# Lengths are in um and snap to the 5 nm grid.
+
+proc grid {value} {
+    format %.3f [expr {round($value / 0.005) * 0.005}]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc paint_centred {layer x y width height} {
+    paint_rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# horizontal and vertical wires given by their centre line
+proc hwire {layer y x1 x2 width} {
+    paint_rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    paint_rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# VIAS
+# A via type is the cut with its least surround. The pads around it add the
+# enclosure that the full rules ask for, and metal3 and metal4 pads are sized
+# for their minimum area.
+array set via_size {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+array set via_below {mcon {locali 0.33 0.33} via1 {metal1 0.32 0.38} via2 {metal2 0.40 0.34} via3 {metal3 0.70 0.70}}
+array set via_above {mcon {metal1 0.23 0.29} via1 {metal2 0.38 0.32} via2 {metal3 0.70 0.70} via3 {metal4 0.60 0.60}}
+set via_order {mcon via1 via2 via3}
+set metal_order {locali metal1 metal2 metal3 metal4}
+
+proc via {kind x y} {
+    global via_size via_below via_above
+    lassign $via_below($kind) layer width height
+    paint_centred $layer $x $y $width $height
+    lassign $via_above($kind) layer width height
+    paint_centred $layer $x $y $width $height
+    paint_centred $kind $x $y $via_size($kind) $via_size($kind)
+}
+
+# a stack of vias between two metals, in either order
+proc stack {x y from to} {
+    global metal_order via_order
+    set low [lsearch $metal_order $from]
+    set high [lsearch $metal_order $to]
+    if {$low > $high} {lassign [list $high $low] low high}
+    for {set level $low} {$level < $high} {incr level} {
+        via [lindex $via_order $level] $x $y
+    }
+}
+
+# DEVICES
+# The generated cells carry no labels, so their terminals are read back from
+# the written .mag (1 unit = 5 nm) and moved to the placement.
+
+proc read_shapes {path} {
+    set shapes [dict create]
+    set layer ""
+    set file [open $path]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $file
+    return $shapes
+}
+
+proc overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    list $x1 $y1 $x2 $y2
+}
+
+# terminals of a generated cell in its own coordinates
+proc terminals {shapes} {
+    set result [dict create]
+    if {[dict exists $shapes mimcapcontact]} {
+        dict set result top [bounds [dict get $shapes mimcapcontact]]
+        dict set result bottom [bounds [dict get $shapes via3]]
+        dict set result plate [bounds [dict get $shapes metal3]]
+        return $result
+    }
+    if {[dict exists $shapes xpolycontact]} {
+        set ends [lsort -real -index 1 [dict get $shapes viali]]
+        dict set result bottom [lindex $ends 0]
+        dict set result top [lindex $ends end]
+        return $result
+    }
+    set gates {}
+    set pads {}
+    set cuts [expr {[dict exists $shapes polycont] ? [dict get $shapes polycont] : {}}]
+    foreach pad [dict get $shapes viali] {
+        set gate 0
+        foreach cut $cuts {if {[overlaps $pad $cut]} {set gate 1}}
+        if {$gate} {lappend gates $pad} else {lappend pads $pad}
+    }
+    if {[llength $pads] != 2} {
+        error "expected a source and a drain pad, found [llength $pads]"
+    }
+    set pads [lsort -real -index 0 $pads]
+    dict set result left [lindex $pads 0]
+    dict set result right [lindex $pads end]
+    dict set result gates [lsort -real -index 1 $gates]
+    foreach layer {nmos pmos mvnmos mvpmos} {
+        if {[dict exists $shapes $layer]} {dict set result channel [bounds [dict get $shapes $layer]]}
+    }
+    foreach layer {mvpsubdiffcont mvnsubdiffcont} {
+        if {[dict exists $shapes $layer]} {dict set result ring [bounds [dict get $shapes $layer]]}
+    }
+    return $result
+}
+
+proc shift {rect dx dy} {
+    lassign $rect x1 y1 x2 y2
+    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+proc centre_x {rect} {lassign $rect x1 y1 x2 y2; expr {($x1 + $x2) / 2.0}}
+proc centre_y {rect} {lassign $rect x1 y1 x2 y2; expr {($y1 + $y2) / 2.0}}
+
+# The generators draw wrong geometry under microns, so a cell is made under
+# internal units. Making one changes the edit cell. Equal parameters share
+# one generated cell.
+proc generate {type params} {
+    global generated edit_cell
+    set key "$type $params"
+    if {![info exists generated($key)]} {
+        units internal
+        set def [magic::gencell_makecell sky130::$type {*}$params]
+        units microns
+        writeall force $def
+        set generated($key) [list $def [terminals [read_shapes $def.mag]]]
+        load $edit_cell
+    }
+    return $generated($key)
+}
+
+# place a kit device with its origin at x y and return its terminals there
+proc device {name type x y params} {
+    global edit_cell
+    lassign [generate $type $params] def local
+    load $edit_cell
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    getcell $def child 0 0
+    identify $name
+    set placed [dict create]
+    dict for {key value} $local {
+        if {$key eq "gates"} {
+            set moved {}
+            foreach gate $value {lappend moved [shift $gate $x $y]}
+            dict set placed gates $moved
+        } else {
+            dict set placed $key [shift $value $x $y]
+        }
+    }
+    return $placed
+}
+
+# LOGIC ROW
+# n devices sit on the row's axis and p devices above it, both unrotated. A
+# column's two gates meet in poly through the channel between them, where the
+# wires cross on metal2 tracks. Pads on a column's right side run on metal1
+# to their track, gates are contacted on the left, sources go to the rails,
+# and a series stack is joined pad to pad inside the n row.
+set row(pitch) 1.4
+set row(p_axis) 7.2
+set row(track0) 1.2
+set row(track_pitch) 0.55
+set row(vss) -1.6
+set row(vdd) 9.05
+set row(rail) 0.5
+
+proc track_y {y0 index} {
+    global row
+    expr {$y0 + $row(track0) + $index * $row(track_pitch)}
+}
+
+# gate contact left of the poly line at height y, up to metal2
+proc gate_contact {x y} {
+    set contact [expr {$x - 0.25}]
+    paint_rect poly [expr {$contact - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.075}] [expr {$y + 0.165}]
+    paint_centred locali $contact $y 0.33 0.33
+    paint_centred polycont $contact $y 0.17 0.17
+    via mcon $contact $y
+    via via1 $contact $y
+    return $contact
+}
+
+# Draw a row at x0 y0. Each column is {p_name p_w n_name n_w p_gate n_gate
+# p_left p_right n_left n_right}, a missing device given as "-". A pad names
+# its net: vdd or vss for a rail, a track's net, or a net joined inside the n
+# row. Returns the x of every via on each track, keyed by net.
+proc logic_row {x0 y0 columns tracks} {
+    global row
+    set yn $y0
+    set yp [expr {$y0 + $row(p_axis)}]
+    set pins [dict create]
+    set joins [dict create]
+    set index 0
+    foreach column $columns {
+        lassign $column p_name p_w n_name n_w p_gate n_gate p_left p_right n_left n_right
+        set x [expr {$x0 + $row(pitch) / 2.0 + $index * $row(pitch)}]
+        incr index
+
+        # p device and its gate
+        if {$p_name ne "-"} {
+            set p [device $p_name sky130_fd_pr__pfet_01v8 $x $yp \
+                "w $p_w l 0.15 nf 1 guard 0 topc 0 botc 0"]
+            lassign [dict get $p channel] cx1 cy1 cx2 cy2
+            set ty [track_y $y0 [dict get $tracks $p_gate]]
+            paint_rect poly $cx1 $ty $cx2 $cy1
+            dict lappend pins $p_gate [gate_contact [expr {($cx1 + $cx2) / 2.0}] $ty]
+            foreach side {left right} net [list $p_left $p_right] {
+                set pad [dict get $p $side]
+                set px [centre_x $pad]
+                if {$net eq "vdd"} {
+                    vwire metal1 $px [lindex $pad 3] [expr {$y0 + $row(vdd)}] 0.23
+                } elseif {[dict exists $tracks $net]} {
+                    set ty [track_y $y0 [dict get $tracks $net]]
+                    vwire metal1 $px [expr {$ty - 0.19}] [lindex $pad 1] 0.23
+                    via via1 $px $ty
+                    dict lappend pins $net $px
+                }
+            }
+        }
+
+        # n device and its gate
+        if {$n_name ne "-"} {
+            set n [device $n_name sky130_fd_pr__nfet_01v8 $x $yn \
+                "w $n_w l 0.15 nf 1 guard 0 topc 0 botc 0"]
+            lassign [dict get $n channel] cx1 cy1 cx2 cy2
+            set ty [track_y $y0 [dict get $tracks $n_gate]]
+            paint_rect poly $cx1 $cy2 $cx2 $ty
+            if {$p_name eq "-" || $p_gate ne $n_gate} {
+                dict lappend pins $n_gate [gate_contact [expr {($cx1 + $cx2) / 2.0}] $ty]
+            }
+            foreach side {left right} net [list $n_left $n_right] {
+                set pad [dict get $n $side]
+                set px [centre_x $pad]
+                if {$net eq "vss"} {
+                    vwire metal1 $px [expr {$y0 + $row(vss)}] [lindex $pad 1] 0.23
+                } elseif {[dict exists $tracks $net]} {
+                    set ty [track_y $y0 [dict get $tracks $net]]
+                    vwire metal1 $px [lindex $pad 3] [expr {$ty + 0.19}] 0.23
+                    via via1 $px $ty
+                    dict lappend pins $net $px
+                } else {
+                    dict lappend joins $net $pad
+                }
+            }
+        }
+    }
+
+    # series stacks
+    dict for {net pads} $joins {
+        lassign [bounds $pads] x1 y1 x2 y2
+        hwire metal1 $yn $x1 $x2 0.23
+    }
+
+    # rails, taps and well
+    set x_end [expr {$x0 + $index * $row(pitch)}]
+    hwire metal1 [expr {$y0 + $row(vss)}] $x0 $x_end $row(rail)
+    hwire metal1 [expr {$y0 + $row(vdd)}] $x0 $x_end $row(rail)
+    tap_strip psubdiff psubdiffcont [expr {$x0 + 0.2}] [expr {$y0 + $row(vss)}] [expr {$x_end - 0.2}]
+    tap_strip nsubdiff nsubdiffcont [expr {$x0 + 0.2}] [expr {$y0 + $row(vdd)}] [expr {$x_end - 0.2}]
+    paint_rect nwell $x0 [expr {$yp - 1.4}] $x_end [expr {$y0 + $row(vdd) + 0.5}]
+    return $pins
+}
+
+# tap diffusion under a rail, contacted up to metal1
+proc tap_strip {diff cont x1 y x2} {
+    hwire $diff $y $x1 $x2 0.40
+    hwire $cont $y [expr {$x1 + 0.12}] [expr {$x2 - 0.12}] 0.17
+    hwire locali $y $x1 $x2 0.33
+    hwire mcon $y [expr {$x1 + 0.12}] [expr {$x2 - 0.12}] 0.17
+}
+
+# metal2 track through a list of via x positions
+proc track {y xs} {
+    set xs [lsort -real $xs]
+    hwire metal2 $y [expr {[lindex $xs 0] - 0.19}] [expr {[lindex $xs end] + 0.19}] 0.32
+}
+
+# CLOCK GENERATOR AND PLATE DRIVERS
+# One row, left to right: input gate, phase 1 and phase 2 of the non-overlap
+# generator, then the doubler's plate drivers and park switches.
+set pump_columns {
+    {mp2 0.84 mn2 0.84 en en vdd clk_inv vss gate_stack}
+    {mp1 0.84 mn1 0.84 clk clk vdd clk_inv gate_stack clk_inv}
+    {mp3 0.84 mn3 0.42 clk_inv clk_inv vdd clk_buf vss clk_buf}
+    {mp13 0.84 mn13 0.84 done2 done2 vdd phase1_n vss stack1_b}
+    {mp12 0.84 mn12 0.84 en en vdd phase1_n stack1_b stack1_a}
+    {mp11 0.84 mn11 0.84 clk_buf clk_buf vdd phase1_n stack1_a phase1_n}
+    {mp14 0.84 mn14 0.42 phase1_n phase1_n vdd phase1 vss phase1}
+    {mp15 2 mn15 1 phase1 phase1 vdd ramp1_drive vss ramp1_drive}
+    {mp16 0.84 mn16 0.42 ramp1 ramp1 vdd ramp1_b vss ramp1_b}
+    {mp17 0.84 mn17 0.42 ramp1_b ramp1_b vdd done1 vss done1}
+    {mp18 0.84 mn18 0.42 phase1 phase1 vdd ph1b vss ph1b}
+    {mp19 0.84 mn19 0.42 ph1b ph1b vdd ph1 vss ph1}
+    {mp23 0.84 mn23 0.84 done1 done1 vdd phase2_n vss stack2_b}
+    {mp22 0.84 mn22 0.84 en en vdd phase2_n stack2_b stack2_a}
+    {mp21 0.84 mn21 0.84 clk_inv clk_inv vdd phase2_n stack2_a phase2_n}
+    {mp24 0.84 mn24 0.42 phase2_n phase2_n vdd phase2 vss phase2}
+    {mp25 2 mn25 1 phase2 phase2 vdd ramp2_drive vss ramp2_drive}
+    {mp26 0.84 mn26 0.42 ramp2 ramp2 vdd ramp2_b vss ramp2_b}
+    {mp27 0.84 mn27 0.42 ramp2_b ramp2_b vdd done2 vss done2}
+    {mp28 0.84 mn28 0.42 phase2 phase2 vdd ph2b vss ph2b}
+    {mp29 0.84 mn29 0.42 ph2b ph2b vdd ph2 vss ph2}
+    {mpa 2 mna 1 ph1b ph2 vdd plate_a vss plate_a}
+    {mpb 2 mnb 1 ph2b ph1 vdd plate_b vss plate_b}
+    {mpe 0.84 mne 0.42 en en vdd en_b vss en_b}
+    {- - mka 0.42 - en_b - - vss plate_a}
+    {- - mkb 0.42 - en_b - - vss plate_b}
+}
+
+# Nets that share a track never overlap along it. A split gate needs its p
+# track above its n track, so ph1b sits above ph2 and ph2b above ph1.
+set pump_tracks {
+    en 0
+    clk 1 clk_buf 1 phase1 1 ph1 1 en_b 1
+    ramp1 2 done1 2 phase2 2 ph2 2
+    ramp1_drive 3 ramp1_b 3 ph1b 3 plate_b 3
+    ramp2_drive 4 ramp2_b 4 ph2b 4
+    ramp2 5 plate_a 5
+    clk_inv 6
+    done2 7
+    phase1_n 8 phase2_n 8
+}
+
+# PUMP CELL
+# Clock generator and doubler in their own tap ring, drawn as the cell
+# heilo_pump with its origin at the lower-left corner inside the ring. The
+# flying and ramp caps lie along the bottom, the devices above them, and the
+# hold caps on top, so that vgate leaves upward from the quiet side.
+set mim_params "l %s w %s nx 1 ny 1 dummy 0 square 0 bconnect 1 tconnect 1"
+
+# place a MIM cap with its bottom plate's lower-left corner at x y
+proc mim {name size x y} {
+    global mim_params
+    set params [format $mim_params $size $size]
+    lassign [generate sky130_fd_pr__cap_mim_m3_1 $params] def local
+    lassign [dict get $local plate] x1 y1
+    device $name sky130_fd_pr__cap_mim_m3_1 [expr {$x - $x1}] [expr {$y - $y1}] $params
+}
+
+# label a pin on a metal rectangle
+proc pin {name layer x1 y1 x2 y2} {
+    paint_rect $layer $x1 $y1 $x2 $y2
+    box values [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]] \
+        [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]]
+    label $name c $layer
+}
+
+# p tap ring from metal1 down to the substrate
+proc tap_ring {x1 y1 x2 y2 width} {
+    foreach {a b c d} [list \
+        $x1 $y1 $x2 [expr {$y1 + $width}] \
+        $x1 [expr {$y2 - $width}] $x2 $y2 \
+        $x1 $y1 [expr {$x1 + $width}] $y2 \
+        [expr {$x2 - $width}] $y1 $x2 $y2] {
+        paint_rect psubdiff $a $b $c $d
+        paint_rect locali $a $b $c $d
+        paint_rect metal1 $a $b $c $d
+        paint_rect psubdiffcont [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
+        paint_rect mcon [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
+    }
+}
+
+# metal2 from x y down to height y_run, then along under the cap to a via2
+# in the margin beside its bottom plate's via3 strip
+proc bottom_plate {cap x y y_run} {
+    set x_via [expr {([lindex [dict get $cap top] 2] + [lindex [dict get $cap bottom] 0]) / 2.0}]
+    vwire metal2 $x $y_run $y 0.32
+    hwire metal2 $y_run [expr {min($x, $x_via) - 0.16}] [expr {max($x, $x_via) + 0.2}] 0.34
+    via via2 $x_via $y_run
+}
+
+proc draw_pump {} {
+    global edit_cell pump_columns pump_tracks row
+    set edit_cell heilo_pump
+    load heilo_pump
+    set y0 26.0
+
+    # CAPACITOR BAND
+    # C1 and C2 share their grounded bottom plate, the flying caps stand apart
+    set c1 [mim c1 22.4 0 0]
+    set c2 [mim c2 22.4 [lindex [dict get $c1 plate] 2] 0]
+    set cfa [mim cfa 22.4 [expr {[lindex [dict get $c2 plate] 2] + 1.5}] 0]
+    set cfb [mim cfb 22.4 [expr {[lindex [dict get $cfa plate] 2] + 1.5}] 0]
+    set band_top [lindex [dict get $c1 plate] 3]
+
+    # LOGIC ROW
+    set x0 16.0
+    set pins [logic_row $x0 $y0 $pump_columns $pump_tracks]
+    set x_end [expr {$x0 + [llength $pump_columns] * $row(pitch)}]
+
+    # RAMP RESISTORS
+    # Six segments a chain, joined top and bottom in turn, so that both ends
+    # of a chain are at the bottom next to the tracks and the cap below.
+    set ramp_ends {}
+    foreach chain {1 2} x_first {1.0 8.0} {
+        set ends {}
+        for {set segment 1} {$segment <= 6} {incr segment} {
+            set x [expr {$x_first + ($segment - 1) * 1.0}]
+            set r [device r$chain$segment sky130_fd_pr__res_high_po_0p35 $x [expr {$y0 + 3.72}] \
+                "w 0.35 l 5.7 m 1 nx 1 guard 0"]
+            if {$segment > 1} {
+                set end [expr {$segment % 2 == 0 ? "top" : "bottom"}]
+                set a [dict get $previous $end]
+                set b [dict get $r $end]
+                hwire metal1 [centre_y $a] [lindex $a 0] [lindex $b 2] 0.25
+            }
+            if {$segment == 1 || $segment == 6} {lappend ends [dict get $r bottom]}
+            set previous $r
+        }
+        lappend ramp_ends {*}$ends
+    }
+    foreach net {ramp1_drive ramp1 ramp2_drive ramp2} end $ramp_ends {
+        set x [centre_x $end]
+        set ty [track_y $y0 [dict get $pump_tracks $net]]
+        vwire metal1 $x [lindex $end 1] [expr {$ty + 0.19}] 0.25
+        via via1 $x $ty
+        dict lappend pins $net $x
+    }
+
+    # ramp tops to C1 and C2 on metal4
+    lassign [lrange $ramp_ends 1 1] end1
+    lassign [lrange $ramp_ends 3 3] end2
+    foreach end [list $end1 $end2] cap [list $c1 $c2] {
+        set x [centre_x $end]
+        set y [expr {[lindex $end 1] + 0.35}]
+        stack $x $y metal1 metal4
+        set target [expr {[lindex [dict get $cap top] 0] + 2.0}]
+        hwire metal4 $y $x $target 0.6
+        vwire metal4 $target [expr {[lindex [dict get $cap top] 3] - 1.0}] [expr {$y + 0.3}] 0.6
+    }
+
+    # TRACKS
+    set x_en_b [expr {$x_end + 0.8}]
+    set x_plate_a [expr {$x_end + 1.8}]
+    set x_plate_b [expr {$x_end + 2.6}]
+    dict lappend pins en -2.5
+    dict lappend pins clk -2.5
+    dict lappend pins plate_a $x_plate_a
+    dict lappend pins plate_b $x_plate_b
+    dict lappend pins en_b $x_en_b
+    dict for {net xs} $pins {
+        track [track_y $y0 [dict get $pump_tracks $net]] $xs
+    }
+
+    # Plate lines reach the flying caps on metal2 under their own plates. A
+    # bottom plate takes no metal3 wire within 1.34 um of its MIM (capm.11),
+    # so the via2 lands in the plate's wide margin on its bconnect side.
+    set y_a [track_y $y0 [dict get $pump_tracks plate_a]]
+    set y_hop [expr {$band_top + 1.6}]
+    via via2 $x_plate_a $y_a
+    via via2 $x_plate_a $y_hop
+    vwire metal3 $x_plate_a $y_hop $y_a 0.5
+    bottom_plate $cfa $x_plate_a $y_hop 2.0
+    set y_b [track_y $y0 [dict get $pump_tracks plate_b]]
+    bottom_plate $cfb $x_plate_b $y_b 4.0
+
+    # 5 V SWITCHES
+    # Cross-coupled n and p switches between the flying caps' top plates,
+    # with the park switches beside them. Each sits in its own tap ring.
+    set y_n5 [expr {$y0 + 3.5}]
+    set nparams "nf 1 guard 1 topc 1 botc 0"
+    set five [dict create]
+    foreach {name x w l} {mkta 60.0 0.42 1 mnsa 64.5 1 0.5 mko 69.0 0.42 1 mnsb 73.5 1 0.5 mktb 78.0 0.42 1} {
+        dict set five $name [device $name sky130_fd_pr__nfet_g5v0d10v5 $x $y_n5 "w $w l $l $nparams"]
+    }
+    set ring_bottom [lindex [dict get $five mnsa ring] 1]
+    set ring_top [lindex [dict get $five mnsa ring] 3]
+    foreach name [dict keys $five] {
+        set ring_bottom [expr {min($ring_bottom, [lindex [dict get $five $name ring] 1])}]
+        set ring_top [expr {max($ring_top, [lindex [dict get $five $name ring] 3])}]
+    }
+
+    # lower channel: drains and sources
+    set lower [dict create]
+    foreach net {vss vin top_a top_b vout} index {0 1 2 3 4} {
+        dict set lower $net [expr {$ring_bottom - 0.6 - $index * 0.55}]
+    }
+    set lower_pins [dict create]
+    foreach {name left right} {mkta vss top_a mnsa top_a vin mko vss vout mnsb vin top_b mktb top_b vss} {
+        set d [dict get $five $name]
+        foreach side {left right} net [list $left $right] {
+            set pad [dict get $d $side]
+            set x [centre_x $pad]
+            set y [dict get $lower $net]
+            vwire metal1 $x [expr {$y - 0.19}] [lindex $pad 3] 0.23
+            via via1 $x $y
+            dict lappend lower_pins $net $x
+            if {$net eq "vss"} {
+                via mcon $x [expr {[lindex [dict get $d ring] 1] + 0.085}]
+            }
+        }
+    }
+    # rings of the switches whose pads carry no ground
+    foreach name {mnsa mnsb} side {-1 1} {
+        set d [dict get $five $name]
+        set x [expr {[centre_x [dict get $d channel]] + $side * 0.95}]
+        set y_ring [expr {[lindex [dict get $d ring] 1] + 0.085}]
+        via mcon $x $y_ring
+        vwire metal1 $x [expr {[dict get $lower vss] - 0.19}] $y_ring 0.23
+        via via1 $x [dict get $lower vss]
+        dict lappend lower_pins vss $x
+    }
+
+    # upper channel: gates
+    set p_params "nf 1 guard 1 topc 0 botc 1"
+    set upper [dict create]
+    foreach net {en_b top_a top_b} index {0 1 2} {
+        dict set upper $net [expr {$ring_top + 0.6 + $index * 0.55}]
+    }
+    set y_p5 [expr {[dict get $upper top_b] + 3.0}]
+    dict set five mpsa [device mpsa sky130_fd_pr__pfet_g5v0d10v5 64.5 $y_p5 "w 1 l 0.5 $p_params"]
+    dict set five mpsb [device mpsb sky130_fd_pr__pfet_g5v0d10v5 73.5 $y_p5 "w 1 l 0.5 $p_params"]
+    set upper_pins [dict create]
+    foreach {name net} {mkta en_b mnsa top_b mko en_b mnsb top_a mktb en_b} {
+        set gate [lindex [dict get $five $name gates] end]
+        set x [centre_x $gate]
+        set y [dict get $upper $net]
+        vwire metal1 $x [lindex $gate 1] [expr {$y + 0.19}] 0.23
+        via via1 $x $y
+        dict lappend upper_pins $net $x
+    }
+    foreach {name net} {mpsa top_b mpsb top_a} {
+        set gate [lindex [dict get $five $name gates] 0]
+        set x [centre_x $gate]
+        set y [dict get $upper $net]
+        vwire metal1 $x [expr {$y - 0.19}] [lindex $gate 3] 0.23
+        via via1 $x $y
+    }
+
+    # top channel: p switch drains, sources and wells
+    set p_ring_top [lindex [dict get $five mpsa ring] 3]
+    set top [dict create]
+    foreach net {vout top_a top_b} index {0 1 2} {
+        dict set top $net [expr {$p_ring_top + 0.6 + $index * 0.55}]
+    }
+    set top_pins [dict create]
+    foreach {name left right} {mpsa vout top_a mpsb top_b vout} {
+        set d [dict get $five $name]
+        foreach side {left right} net [list $left $right] {
+            set pad [dict get $d $side]
+            set x [centre_x $pad]
+            set y [dict get $top $net]
+            vwire metal1 $x [lindex $pad 1] [expr {$y + 0.19}] 0.23
+            via via1 $x $y
+            dict lappend top_pins $net $x
+            if {$net eq "vout"} {
+                via mcon $x [expr {[lindex [dict get $d ring] 3] - 0.085}]
+            }
+        }
+    }
+
+    # plate and output risers on metal4
+    set x_top_a 62.25
+    set x_top_b 80.25
+    set x_vout 71.25
+    dict lappend upper_pins en_b $x_en_b
+    foreach net {top_a top_b} x [list $x_top_a $x_top_b] cap [list $cfa $cfb] {
+        dict lappend lower_pins $net $x
+        dict lappend upper_pins $net $x
+        dict lappend top_pins $net $x
+        foreach channel [list $lower $upper $top] {
+            stack $x [dict get $channel $net] metal2 metal4
+        }
+        vwire metal4 $x [expr {[lindex [dict get $cap top] 3] - 1.0}] [expr {[dict get $top $net] + 0.3}] 0.6
+    }
+    dict lappend lower_pins vout $x_vout
+    dict lappend top_pins vout $x_vout
+    stack $x_vout [dict get $lower vout] metal2 metal4
+    stack $x_vout [dict get $top vout] metal2 metal4
+    set y_en_b [track_y $y0 [dict get $pump_tracks en_b]]
+    via via2 $x_en_b $y_en_b
+    via via2 $x_en_b [dict get $upper en_b]
+    vwire metal3 $x_en_b $y_en_b [dict get $upper en_b] 0.5
+
+    # HOLD CAPS
+    set x_ring_right [expr {[lindex [dict get $cfb plate] 2] + 1.5}]
+    set band2 [expr {[dict get $top top_b] + 1.5}]
+    set ch2 [mim ch2 30 50.0 $band2]
+    set ch1 [mim ch1 30 [expr {50.0 - ([lindex [dict get $ch2 plate] 2] - 50.0)}] $band2]
+    set band2_top [lindex [dict get $ch2 plate] 3]
+    lassign [dict get $ch2 top] tx1 ty1 tx2 ty2
+    vwire metal4 $x_vout [dict get $lower vout] [expr {$ty1 + 1.0}] 0.6
+
+    # vgate leaves upward between grounded shields
+    set x_vgate [expr {$tx1 + 1.5}]
+    set x_ch1 [expr {[lindex [dict get $ch1 top] 2] - 12.0}]
+    set y_bar [expr {$band2_top + 0.6}]
+    vwire metal4 $x_ch1 [expr {[lindex [dict get $ch1 top] 3] - 1.0}] $y_bar 0.6
+    vwire metal4 $x_vgate [expr {$ty2 - 1.0}] $y_bar 0.6
+    hwire metal4 $y_bar $x_ch1 $x_vgate 0.6
+    set y_ring [expr {$band2_top + 2.5}]
+    foreach x [list [expr {$x_vgate - 1.1}] [expr {$x_vgate + 1.1}]] {
+        vwire metal4 $x [expr {$y_bar + 0.7}] [expr {$y_ring + 2.0}] 0.6
+        stack $x [expr {$y_ring + 0.3}] metal1 metal4
+    }
+    pin vgate metal4 [expr {$x_vgate - 0.3}] $y_bar [expr {$x_vgate + 0.3}] [expr {$y_ring + 2.0}]
+
+    # GROUND
+    set x_ring_left -1.5
+    tap_ring $x_ring_left -1.5 $x_ring_right [expr {$y_ring + 0.6}] 0.6
+    foreach cap [list $c1 $ch1] {
+        lassign [dict get $cap plate] x1 y1 x2 y2
+        set x [expr {$x_ring_left + 0.3}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        via via1 $x $y
+        bottom_plate $cap $x $y $y
+    }
+
+    # lower channel tracks, vss and vtune out to the right
+    dict lappend lower_pins vss [expr {$x_ring_right - 0.3}]
+    via via1 [expr {$x_ring_right - 0.3}] [dict get $lower vss]
+    dict lappend lower_pins vin [expr {$x_ring_right + 2.0}]
+    dict for {net xs} $lower_pins {track [dict get $lower $net] $xs}
+    dict for {net xs} $upper_pins {track [dict get $upper $net] $xs}
+    dict for {net xs} $top_pins {track [dict get $top $net] $xs}
+
+    # PINS
+    set y_vss [expr {$y0 + $row(vss)}]
+    set y_vdd [expr {$y0 + $row(vdd)}]
+    foreach y [list $y_vss $y_vdd] {
+        via via1 [expr {$x0 + 0.3}] $y
+        hwire metal2 $y -2.5 [expr {$x0 + 0.5}] 0.32
+    }
+    via via1 [expr {$x_ring_left + 0.3}] $y_vss
+    pin vss metal2 -2.5 [expr {$y_vss - 0.16}] -2.0 [expr {$y_vss + 0.16}]
+    pin vdd metal2 -2.5 [expr {$y_vdd - 0.16}] -2.0 [expr {$y_vdd + 0.16}]
+    foreach net {en clk} {
+        set y [track_y $y0 [dict get $pump_tracks $net]]
+        pin $net metal2 -2.5 [expr {$y - 0.16}] -2.0 [expr {$y + 0.16}]
+    }
+    set y [dict get $lower vin]
+    pin vtune metal2 [expr {$x_ring_right + 1.5}] [expr {$y - 0.16}] [expr {$x_ring_right + 2.0}] [expr {$y + 0.16}]
+}
+
+# CORE
+# The pump sits at the bottom end with its vgate exit on the core's vertical
+# axis. The three transconductors go above it, mirrored about that axis.
+set core(axis) 125.0
+set core(pump_y) 2.5
+
+proc draw_core {} {
+    global core edit_cell
+    draw_pump
+    load heilo_pump
+    port makeall
+    set x [expr {$core(axis) - [pump_axis]}]
+    set edit_cell heilo_core
+    load heilo_core
+    box values [grid $x] [grid $core(pump_y)] [grid $x] [grid $core(pump_y)]
+    getcell heilo_pump child 0 0
+    identify xpump
+}
+
+# x of the vgate exit inside the pump, read from its pin
+proc pump_axis {} {
+    load heilo_pump
+    select clear
+    findlabel vgate
+    lassign [box values] x1 y1 x2 y2
+    expr {($x1 + $x2) / 2.0}
+}
+
+# BUILD
+# Magic exits 0 after a script error, so every failure exits 1 here.
+if {[catch {
+    drc style drc(full)
+    drc off
+    draw_core
+    writeall force heilo_pump heilo_core
+    load heilo_core
+    gds write heilo_core.gds
+} message]} {
+    puts stderr "heilo_core.tcl: $message"
+    exit 1
+}
+quit -noprompt
