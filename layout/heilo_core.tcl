@@ -443,9 +443,7 @@ proc draw_pump {} {
     }
 
     # ramp tops to C1 and C2 on metal4
-    lassign [lrange $ramp_ends 1 1] end1
-    lassign [lrange $ramp_ends 3 3] end2
-    foreach end [list $end1 $end2] cap [list $c1 $c2] {
+    foreach end [list [lindex $ramp_ends 1] [lindex $ramp_ends 3]] cap [list $c1 $c2] {
         set x [centre_x $end]
         set y [expr {[lindex $end 1] + 0.35}]
         stack $x $y metal1 metal4
@@ -481,7 +479,8 @@ proc draw_pump {} {
 
     # 5 V SWITCHES
     # Cross-coupled n and p switches between the flying caps' top plates,
-    # with the park switches beside them. Each sits in its own tap ring.
+    # with the park switches beside them. Each sits in its own tap ring. The
+    # group stands over CFA and CFB, so the top plates rise straight to it.
     set y_n5 [expr {$y0 + 3.5}]
     set nparams "nf 1 guard 1 topc 1 botc 0"
     set five [dict create]
