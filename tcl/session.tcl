@@ -7,7 +7,7 @@ namespace eval session {
     variable channel {}
     variable log {}
     variable marker "@@heilo-done@@"
-    variable trouble {^\s*(Error|ERROR|Fatal|FATAL)\b|[Ee]rror:|simulation\(s\) aborted|Timestep too small|doAnalyses:|no such vector|is not a valid|Unable to open|cannot open|singular matrix|Too (few|many) parameters|[Uu]ndefined parameter|[Uu]nknown (subckt|model)|could not find a valid modelname}
+    variable trouble {^\s*(Error|ERROR|Fatal|FATAL)\y|[Ee]rror:|simulation\(s\) aborted|Timestep too small|doAnalyses:|no such vector|is not a valid|Unable to open|cannot open|singular matrix|Too (few|many) parameters|[Uu]ndefined parameter|[Uu]nknown (subckt|model)|could not find a valid modelname}
 }
 
 proc session::start {deck logPath} {
