@@ -3,7 +3,7 @@ heilo_gm and heilo_cmfb output conductance on the integrator nodes
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en ib_tia1 ib_tia2 ib_servo ib_gm1 ib_gm2 ib_gm3 ib_cmfb1 ib_cmfb2 vcm heilo_bias
+xbias vdd 0 en ib_tia1 ib_tia2 ib_servo ib_g vcm heilo_bias
 * The unused bias outputs are held at 0.6 V, as by their own diodes, so that their mirrors stay in saturation.
 vtia1 ib_tia1 0 0.6
 vtia2 ib_tia2 0 0.6
@@ -11,13 +11,17 @@ vservo ib_servo 0 0.6
 vgm2 ib_gm2 0 0.6
 vgm3 ib_gm3 0 0.6
 
-* TRANSCONDUCTOR, BOTTOM OF THE TUNING RANGE
+* BOTTOM OF THE TUNING RANGE
+* The least G and the least bias current give the worst ratio of node loss to G.
 vg vg 0 {0.97*vdd}
-xgm vdd 0 vg vcm vcm o1p o1n o2p o2n ib_gm1 heilo_gm
+xtrack vdd 0 en vg vcm ib_g ib_gm1 ib_gm2 ib_gm3 ib_cmfb1 ib_cmfb2 heilo_gbias
+
+* TRANSCONDUCTOR
+xgm vdd 0 vg vcm vcm o1p o1n o2p o2n ib_gm1 heilo_gm sink=4
 
 * CMFB COPIES FOR V1 AND VOUT
-xcm1 vdd 0 en v1p v1n vcm ib_cmfb1 heilo_cmfb branches=4
-xcm2 vdd 0 en vop von vcm ib_cmfb2 heilo_cmfb branches=1
+xcm1 vdd 0 en vg v1p v1n vcm ib_cmfb1 heilo_cmfb load=3
+xcm2 vdd 0 en vg vop von vcm ib_cmfb2 heilo_cmfb load=1
 
 * NODES HELD AT VCM, DIFFERENTIAL AC OF 1 V
 ecm hold 0 vcm 0 1

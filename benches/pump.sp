@@ -27,7 +27,8 @@ xclk_hi vdd_hi 0 en_hi clk_hi ph1_hi ph2_hi ph1b_hi ph2b_hi heilo_clkgen
 xpump_hi vdd_hi 0 en_hi vtune_hi vgate_hi ph1_hi ph2_hi ph1b_hi ph2b_hi heilo_doubler
 
 * TRIODE GATE LOAD
-* Each doubler drives the triode gates of the three cells, biased as in the channel from
+* Each doubler drives the triode gates of the three cells, of the tracking bias's replica and
+* of both CMFB cells, biased as in the channel from
 * their own supply, so that the doubler's supply current stays its own. Their bias is
 * enabled from the start, so the doubler starts into cells already at their operating point.
 vsup_load supply_load 0 {vdd}
@@ -35,15 +36,21 @@ rsup_load supply_load vdd_load 1
 ven_load en_load_src 0 {vdd}
 ren_load en_load_src en_load 200
 
-xbias_lo vdd_load 0 en_load ib_tia1_lo ib_tia2_lo ib_servo_lo ib_gm1_lo ib_gm2_lo ib_gm3_lo ib_cmfb1_lo ib_cmfb2_lo vcm_lo heilo_bias
-xgmin_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo hold_lo hold_lo ib_gm1_lo heilo_gm
-xgmfwd_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo hold_lo hold_lo ib_gm2_lo heilo_gm
-xgmfb_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo vdd_load vdd_load ib_gm3_lo heilo_gm
+xbias_lo vdd_load 0 en_load ib_tia1_lo ib_tia2_lo ib_servo_lo ib_g_lo vcm_lo heilo_bias
+xtrack_lo vdd_load 0 en_load vgate_lo vcm_lo ib_g_lo ib_gm1_lo ib_gm2_lo ib_gm3_lo ib_cmfb1_lo ib_cmfb2_lo heilo_gbias
+xgmin_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo hold_lo hold_lo ib_gm1_lo heilo_gm sink=2.5
+xgmfwd_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo hold_lo hold_lo ib_gm2_lo heilo_gm sink=4
+xgmfb_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo vdd_load vdd_load ib_gm3_lo heilo_gm sink=4
+xcmfb1_lo vdd_load 0 en_load vgate_lo hold_lo hold_lo vcm_lo ib_cmfb1_lo heilo_cmfb load=3
+xcmfb2_lo vdd_load 0 en_load vgate_lo hold_lo hold_lo vcm_lo ib_cmfb2_lo heilo_cmfb load=1
 
-xbias_hi vdd_load 0 en_load ib_tia1_hi ib_tia2_hi ib_servo_hi ib_gm1_hi ib_gm2_hi ib_gm3_hi ib_cmfb1_hi ib_cmfb2_hi vcm_hi heilo_bias
-xgmin_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi hold_hi hold_hi ib_gm1_hi heilo_gm
-xgmfwd_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi hold_hi hold_hi ib_gm2_hi heilo_gm
-xgmfb_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi vdd_load vdd_load ib_gm3_hi heilo_gm
+xbias_hi vdd_load 0 en_load ib_tia1_hi ib_tia2_hi ib_servo_hi ib_g_hi vcm_hi heilo_bias
+xtrack_hi vdd_load 0 en_load vgate_hi vcm_hi ib_g_hi ib_gm1_hi ib_gm2_hi ib_gm3_hi ib_cmfb1_hi ib_cmfb2_hi heilo_gbias
+xgmin_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi hold_hi hold_hi ib_gm1_hi heilo_gm sink=2.5
+xgmfwd_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi hold_hi hold_hi ib_gm2_hi heilo_gm sink=4
+xgmfb_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi vdd_load vdd_load ib_gm3_hi heilo_gm sink=4
+xcmfb1_hi vdd_load 0 en_load vgate_hi hold_hi hold_hi vcm_hi ib_cmfb1_hi heilo_cmfb load=3
+xcmfb2_hi vdd_load 0 en_load vgate_hi hold_hi hold_hi vcm_hi ib_cmfb2_hi heilo_cmfb load=1
 
 * OUTPUTS HELD AT VCM
 * The common-mode feedback holds the integrator nodes at vcm in the channel.
@@ -55,17 +62,13 @@ ehold_hi hold_hi 0 vcm_hi 0 1
 vtia1_lo ib_tia1_lo 0 0.6
 vtia2_lo ib_tia2_lo 0 0.6
 vservo_lo ib_servo_lo 0 0.6
-vcmfb1_lo ib_cmfb1_lo 0 0.6
-vcmfb2_lo ib_cmfb2_lo 0 0.6
 vtia1_hi ib_tia1_hi 0 0.6
 vtia2_hi ib_tia2_hi 0 0.6
 vservo_hi ib_servo_hi 0 0.6
-vcmfb1_hi ib_cmfb1_hi 0 0.6
-vcmfb2_hi ib_cmfb2_hi 0 0.6
 
 .control
 save v(vgate_lo) v(vgate_hi) v(ph1_hi) v(ph2_hi) v(vdd_hi) i(vsup_hi) i(vtune_hi)
-tran 2n 100u
+tran 2n 100u 0 1.9n
 
 * LEVELS AND RIPPLE
 meas tran level_lo avg v(vgate_lo) from=90u to=100u

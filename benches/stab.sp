@@ -13,16 +13,12 @@ ren en_source en 200
 * Four fronts run at the ends of the photocurrent range, with (ipd, iset) of (0.1, 0.1), (0.1, 5), (5, 0.1) and (5, 5) uA.
 * Each has its own bias, and a test source sits between the bias vcm and the front vcm pin.
 .subckt stab_front vdd vss en ipd iset vtp vtn vcm_drive ipd_dc=0.1u iset_dc=0.1u
-xbias vdd vss en ib_tia1 ib_tia2 ib_servo ib_gm1 ib_gm2 ib_gm3 ib_cmfb1 ib_cmfb2 vcm heilo_bias
+xbias vdd vss en ib_tia1 ib_tia2 ib_servo ib_g vcm heilo_bias
 vprobe vcm_drive vcm dc 0 ac 1
 xfront vdd vss en ipd iset vtp vtn vcm_drive ib_tia1 ib_tia2 ib_servo heilo_front
 
-* unused bias outputs, each into its consumer's diode
-xd1 ib_gm1 ib_gm1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2 ib_gm2 ib_gm2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3 ib_gm3 ib_gm3 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4 ib_cmfb1 ib_cmfb1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd5 ib_cmfb2 ib_cmfb2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* unused bias output, into the tracking bias's input diode
+xd1 ib_g ib_g vss vss sky130_fd_pr__nfet_01v8 W=40 L=16 nf=10 ad=2.32 as=2.61 pd=18.64 ps=21.22
 
 * photodiode
 ipd ipd vss {ipd_dc}

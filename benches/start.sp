@@ -3,24 +3,16 @@ Heilo bias start-up from enable and from a supply ramp
 * BIAS UNDER TEST
 * Every output feeds its consumer's own input diode through a current probe.
 .subckt start_bias vdd vss en vcm
-xbias vdd vss en ib_tia1 ib_tia2 ib_servo ib_gm1 ib_gm2 ib_gm3 ib_cmfb1 ib_cmfb2 vcm heilo_bias
+xbias vdd vss en ib_tia1 ib_tia2 ib_servo ib_g vcm heilo_bias
 vtia1 ib_tia1 d_tia1 0
 vtia2 ib_tia2 d_tia2 0
 vservo ib_servo d_servo 0
-vgm1 ib_gm1 d_gm1 0
-vgm2 ib_gm2 d_gm2 0
-vgm3 ib_gm3 d_gm3 0
-vcmfb1 ib_cmfb1 d_cmfb1 0
-vcmfb2 ib_cmfb2 d_cmfb2 0
+vg ib_g d_g 0
 xd_tia1 d_tia1 d_tia1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_tia2 d_tia2 d_tia2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_servo1 d_servo d_servo vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd_servo2 d_servo d_servo vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd_gm1 d_gm1 d_gm1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd_gm2 d_gm2 d_gm2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd_gm3 d_gm3 d_gm3 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd_cmfb1 d_cmfb1 d_cmfb1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd_cmfb2 d_cmfb2 d_cmfb2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=8 nf=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd_g d_g d_g vss vss sky130_fd_pr__nfet_01v8 W=40 L=16 nf=10 ad=2.32 as=2.61 pd=18.64 ps=21.22
 .ends
 
 * START FROM ENABLE
@@ -39,8 +31,8 @@ ren_ramp supply_ramp en_ramp 200
 xramp vdd_ramp 0 en_ramp vcm_ramp start_bias
 
 .save v(vcm_en) v(vcm_ramp)
-.save i(v.xen.vtia1) i(v.xen.vtia2) i(v.xen.vservo) i(v.xen.vgm1) i(v.xen.vgm2) i(v.xen.vgm3) i(v.xen.vcmfb1) i(v.xen.vcmfb2)
-.save i(v.xramp.vtia1) i(v.xramp.vtia2) i(v.xramp.vservo) i(v.xramp.vgm1) i(v.xramp.vgm2) i(v.xramp.vgm3) i(v.xramp.vcmfb1) i(v.xramp.vcmfb2)
+.save i(v.xen.vtia1) i(v.xen.vtia2) i(v.xen.vservo) i(v.xen.vg)
+.save i(v.xramp.vtia1) i(v.xramp.vtia2) i(v.xramp.vservo) i(v.xramp.vg)
 
 .control
 tran 10n 60u 0 20n
@@ -49,7 +41,7 @@ tran 10n 60u 0 20n
 * A signal has settled after the last sample that lies more than 5% from its value at the end of the run.
 foreach start en ramp
   let t_last = 0
-  foreach probe vtia1 vtia2 vservo vgm1 vgm2 vgm3 vcmfb1 vcmfb2
+  foreach probe vtia1 vtia2 vservo vg
     let signal = i(v.x{$start}.{$probe})
     let final = signal[length(signal) - 1]
     let t_out = vecmax((abs(signal - final) gt 0.05 * abs(final)) * time)
