@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 set rise 20e-6
-set enabled 1.2e-3
+set enabled 0.6e-3
 set parked 100e-6
 set tail 100e-6
 
@@ -36,8 +36,7 @@ proc settling {plot edge stop} {
 }
 
 bench::guard settle {
-    bench::open_deck settle {.option klu}
-    set setting [bench::find_setting 6000.0]
+    set setting [bench::find_setting settle 6000.0]
     set vtune [dict get $setting vtune]
 
     set fall [expr {$rise + $enabled}]

@@ -6,6 +6,8 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 set fullScale 0.2
 set tone 2000.0
 set largest 2.4e-6
+set settle 0.3e-3
+set window 0.5e-3
 
 # Puts the whole tone on ipd while it fits in the photodiode range (0.1 to 5 uA about
 # 2.5 uA), and only the rest in antiphase on iset.
@@ -17,19 +19,19 @@ proc drive {amplitude} {
 }
 
 bench::guard thd {
-    bench::open_deck thd {.option klu}
-    set setting [bench::find_setting 6000.0]
+    set setting [bench::find_setting thd 6000.0]
     set vtune [dict get $setting vtune]
     set amplitude [expr {$fullScale / [bench::transimpedance $setting $tone]}]
 
+    set stop [expr {$settle + $window}]
     for {set attempt 1} {$attempt <= 2} {incr attempt} {
         lassign [drive $amplitude] onPd onSet
         bench::set_parameters [list vtune_set $vtune tone1 $onPd freq1 $tone tone2 0 counter1 $onSet]
-        set plot [bench::transient 2.3e-3 0.3e-3 {v(outp) v(outn)}]
+        set plot [bench::transient $stop $settle {v(outp) v(outn) v(vgate)}]
         set times [meas::vector $plot time]
         set out [bench::difference $plot v(outp) v(outn)]
         set harmonics [lmap k {1 2 3 4 5 6 7 8 9} {expr {$k * $tone}}]
-        set lines [lmap line [meas::dft $times $out $harmonics 0.3e-3 2.3e-3] {meas::magnitude $line}]
+        set lines [lmap line [meas::dft $times $out $harmonics $settle $stop] {meas::magnitude $line}]
         set fundamental [lindex $lines 0]
         if {abs($fundamental / $fullScale - 1) <= 0.02} break
         set amplitude [expr {$amplitude * $fullScale / $fundamental}]
@@ -38,11 +40,12 @@ bench::guard thd {
         error "the fundamental is [format %.1f [expr {1000 * $fundamental}]] mV, not 200 mV within 2%"
     }
 
-    # the window holds 1000 k +- 4 n periods of each line, so no line leaks into another
+    # the window holds 250 k +- n periods of each line, so no line leaks into another
     set products [meas::clock_products 500e3 $tone 4 3]
-    meas::whole_periods [concat $harmonics $products] 0.3e-3 2.3e-3
-    set spurs [lmap line [meas::dft $times $out $products 0.3e-3 2.3e-3] {meas::magnitude $line}]
+    meas::whole_periods [concat $harmonics $products] $settle $stop
+    set spurs [lmap line [meas::dft $times $out $products $settle $stop] {meas::magnitude $line}]
     lassign [meas::largest_line $products $spurs] spurFrequency
+    set ripple [meas::pp $times [meas::vector $plot v(vgate)] $settle $stop]
 }
 
 # FIGURES
@@ -54,3 +57,5 @@ bench::figure vtune_v $vtune
 bench::figure fc_set_khz [expr {[dict get $setting fc] / 1000.0}]
 bench::figure ipd_tone_ua [expr {1e6 * $onPd}]
 bench::figure iset_tone_ua [expr {1e6 * $onSet}]
+bench::figure vgate_ripple_mv [expr {1000 * $ripple}]
+bench::figure attempts $attempt

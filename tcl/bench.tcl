@@ -9,6 +9,8 @@ namespace eval bench {
     variable vdd
     variable raw 0
     variable last {}
+    variable step 10e-9
+    variable options {}
 }
 
 source [file join $bench::root tcl meas.tcl]
@@ -19,6 +21,36 @@ proc bench::setting {name} {
         error "$name is not set; run this bench through signoff"
     }
     return $::env($name)
+}
+
+# STEP AND OPTIONS
+
+# Largest transient step, in seconds. HEILO_STEP overrides it for make convergence.
+proc bench::step {} {
+    variable step
+    if {![info exists ::env(HEILO_STEP)] || $::env(HEILO_STEP) eq ""} {
+        return $step
+    }
+    set value $::env(HEILO_STEP)
+    if {![string is double -strict $value] || $value != $value || $value <= 0 || $value > 1e-6} {
+        error "HEILO_STEP is $value; give a step in seconds, above 0 and at most 1e-6"
+    }
+    return $value
+}
+
+# .option words of every clocked deck. HEILO_OPTIONS adds to them for make convergence.
+proc bench::options {} {
+    variable options
+    set words $options
+    if {[info exists ::env(HEILO_OPTIONS)]} {
+        foreach word $::env(HEILO_OPTIONS) {
+            if {![regexp {^[a-z]+(=[0-9.eE+-]+|=[a-z]+)?$} $word]} {
+                error "HEILO_OPTIONS holds '$word'; give .option words such as reltol=1e-3"
+            }
+            lappend words $word
+        }
+    }
+    return $words
 }
 
 # Writes the deck (models, cells, levels, fixture and extra lines) and starts ngspice on it.
@@ -37,6 +69,10 @@ proc bench::open_deck {name {extra {}}} {
         puts $channel ".include [file join $root spice $level.spice]"
     }
     puts $channel ".include [file join $root benches fixture.cir]"
+    set words [options]
+    if {[llength $words] > 0} {
+        puts $channel ".option [join $words]"
+    }
     puts $channel $extra
     puts $channel ".end"
     close $channel
@@ -84,10 +120,12 @@ proc bench::set_parameters {pairs} {
 }
 
 # Runs a transient and returns the raw plot of the saved vectors from a little before start.
-proc bench::transient {stop start vectors} {
+# The largest step is that of the clocked benches unless one is given.
+proc bench::transient {stop start vectors {step {}}} {
     set start [expr {max(0.0, $start - 2e-6)}]
+    if {$step eq ""} { set step [step] }
     session::send "save [join $vectors]"
-    session::send "tran 50n $stop $start 50n"
+    session::send "tran $step $stop $start $step"
     set plot [write $vectors]
     if {[dict get $plot plot] ne "Transient Analysis"} {
         error "expected a transient plot, found [dict get $plot plot]"
@@ -118,6 +156,7 @@ proc bench::two_tone {vtune tones amplitude settle window} {
     set out [difference $plot v(outp) v(outn)]
     set in [difference $plot v(xdut.vtp) v(xdut.vtn)]
     set stop [expr {$settle + $window}]
+    meas::whole_periods $tones $settle $stop
     set outLines [meas::dft $times $out $tones $settle $stop]
     set inLines [meas::dft $times $in $tones $settle $stop]
     set fit [meas::fit_biquad $f1 [meas::ratio [lindex $outLines 0] [lindex $inLines 0]] \
@@ -140,14 +179,21 @@ proc bench::law {target} {
     return [list $start [expr {$target / (0.15 + $start)}]]
 }
 
-# vtune for a corner of target Hz with the doubler running, by secant from the tuning law.
-# The last two-tone run is the check of the setting; its results are returned.
-proc bench::find_setting {target} {
+# vtune for a corner of target Hz with the doubler running. The held circuit's AC search
+# gives vgate, and vgate - VDD is the first vtune of the clocked two-tone runs, which go on by
+# secant from the held slope. Leaves the clocked deck open; the last two-tone run is the check
+# of the setting, and its results are returned.
+proc bench::find_setting {name target {extra {.option klu}}} {
     variable vdd
     variable last
-    lassign [law $target] start slope
-    set found [meas::search bench::corner_at $target $start $slope 0.0 $vdd 0.01 6]
-    note "setting search for [expr {$target / 1000.0}] kHz: [llength [dict get $found history]] runs, vtune and corner [dict get $found history]"
+    open_held ${name}_held
+    set held [find_held_setting $target]
+    session::stop
+
+    open_deck $name $extra
+    set start [expr {min($vdd, max(0.0, [dict get $held vgate] - $vdd))}]
+    set found [meas::search bench::corner_at $target $start [dict get $held slope] 0.0 $vdd 0.01 4]
+    note "setting search for [expr {$target / 1000.0}] kHz: [llength [dict get $found history]] clocked runs from the held vgate [format %.4f [dict get $held vgate]] V, vtune and corner [dict get $found history]"
     return $last
 }
 
@@ -188,24 +234,31 @@ proc bench::held_fit {vgate} {
     session::send "ac lin 4 2000 5000"
     set plot [write {v(outp) v(outn) v(xdut.vtp) v(xdut.vtn)}]
     set h {}
+    set z {}
     foreach p [meas::vector $plot v(outp)] n [meas::vector $plot v(outn)] \
         tp [meas::vector $plot v(xdut.vtp)] tn [meas::vector $plot v(xdut.vtn)] {
         set out [list [expr {[lindex $p 0] - [lindex $n 0]}] [expr {[lindex $p 1] - [lindex $n 1]}]]
         set in [list [expr {[lindex $tp 0] - [lindex $tn 0]}] [expr {[lindex $tp 1] - [lindex $tn 1]}]]
         lappend h [meas::ratio $out $in]
+        lappend z [meas::magnitude $out]
     }
     set fit [meas::fit_biquad 2000 [lindex $h 0] 5000 [lindex $h end]]
     dict set fit vgate $vgate
+    # ipd carries 1 A of AC, so the output is the transimpedance
+    dict set fit tones {2000 5000}
+    dict set fit z [list [lindex $z 0] [lindex $z end]]
     return $fit
 }
 
 # vgate for a corner of target Hz on the held circuit, by secant from the tuning law.
+# The result carries the slope dfc/dvgate of the search's last two runs.
 proc bench::find_held_setting {target} {
     variable vdd
     variable last
     lassign [law $target] start slope
     set found [meas::search bench::held_corner_at $target [expr {$vdd + $start}] $slope $vdd [expr {2 * $vdd}] 0.01 8]
     note "held setting search for [expr {$target / 1000.0}] kHz: vgate and corner [dict get $found history]"
+    dict set last slope [meas::slope [dict get $found history] $slope]
     return $last
 }
 

@@ -1,7 +1,7 @@
 package provide meas 1.0
 
 namespace eval meas {
-    namespace export read_raw vector dft ratio fit_biquad thd spur clock_products whole_periods largest_line held_offset settle drift worst search mean
+    namespace export read_raw vector dft ratio fit_biquad thd spur clock_products whole_periods largest_line held_offset settle drift worst search slope pp mean
 }
 
 # RAW FILES
@@ -419,4 +419,39 @@ proc meas::search {command target start slope low high tolerance runs} {
         set x $next
     }
     error "search: no x within [expr {100 * $tolerance}]% of $target after $runs runs: $history"
+}
+
+# dy/dx of the last two runs of a search history ({x y} pairs), or fallback where there are
+# fewer than two runs or their x are equal.
+proc meas::slope {history fallback} {
+    foreach pair $history {
+        if {[llength $pair] != 2} { error "slope: history entry '$pair' is not an x y pair" }
+        foreach value $pair {
+            if {![string is double -strict $value] || $value != $value} {
+                error "slope: history holds $value, not a number"
+            }
+        }
+    }
+    if {[llength $history] < 2} { return $fallback }
+    lassign [lindex $history end-1] x0 y0
+    lassign [lindex $history end] x1 y1
+    if {$x1 == $x0} { return $fallback }
+    return [expr {($y1 - $y0) / ($x1 - $x0)}]
+}
+
+# Peak-to-peak of the samples within [t0, t1].
+proc meas::pp {times values t0 t1} {
+    if {[llength $times] != [llength $values]} { error "pp: times and values differ in length" }
+    set low {}
+    set high {}
+    foreach time $times value $values {
+        if {$time < $t0 || $time > $t1} continue
+        if {![string is double -strict $value] || $value != $value} {
+            error "pp: $value is not a number"
+        }
+        if {$low eq "" || $value < $low} { set low $value }
+        if {$high eq "" || $value > $high} { set high $value }
+    }
+    if {$low eq ""} { error "pp: window $t0 .. $t1 holds no samples" }
+    return [expr {$high - $low}]
 }

@@ -183,6 +183,46 @@ test fit-no-low-pass "a high-pass response fails the fit" -body {
     meas::fit_biquad 2000 {0.1 0.3} 5000 {0.9 0.2}
 } -returnCodes error -match glob -result {fit_biquad: no second-order*}
 
+# SEARCH SLOPE
+
+test slope-last-two "the slope comes from the last two runs, not the first" -body {
+    list [format %.1f [meas::slope {{1.0 5000} {1.2 6000} {1.3 6200}} 1e4]] \
+        [format %.1f [meas::slope {{1.3 6200} {1.2 6000}} 1e4]]
+} -result {2000.0 2000.0}
+
+test slope-falling "a falling law keeps its sign" -body {
+    format %.1f [meas::slope {{0.5 6000} {0.6 5000}} 1e4]
+} -result -10000.0
+
+test slope-fallback "one run, or two at one x, give the fallback" -body {
+    list [meas::slope {{1.0 5000}} 7500] [meas::slope {{1.0 5000} {1.0 5100}} 7500] [meas::slope {} 7500]
+} -result {7500 7500 7500}
+
+test slope-garbled "a history entry that is not a number pair fails" -body {
+    meas::slope {{1.0 5000} {1.2 nan}} 1e4
+} -returnCodes error -match glob -result {slope: history holds nan*}
+
+# PEAK TO PEAK
+
+test pp-window "only the samples inside the window count" -body {
+    set times {0 1 2 3 4 5}
+    set values {9.0 1.0 -2.0 4.0 0.5 -9.0}
+    list [meas::pp $times $values 1 4] [meas::pp $times $values 0 2] [meas::pp $times [lreverse $values] 0 2]
+} -result {6.0 11.0 13.0}
+
+test pp-sine "a 1 mV sine reads 2 mV peak to peak, not 1 or 4" -body {
+    lassign [tones {{1e-3 500000 0}} 1.8 10e-6 1e-9] times values
+    expr {abs([meas::pp $times $values 2e-6 10e-6] - 2e-3) < 1e-6}
+} -result 1
+
+test pp-empty "a window with no samples fails" -body {
+    meas::pp {0 1 2} {0 1 0} 5 6
+} -returnCodes error -match glob -result {pp: window*}
+
+test pp-garbled "a value that is not a number fails" -body {
+    meas::pp {0 1 2} {0 x 0} 0 2
+} -returnCodes error -match glob -result {pp: x is not*}
+
 # SETTLING
 
 test settle-exponential "a decay of 50 us enters a 1% band at 230 us" -body {
