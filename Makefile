@@ -40,6 +40,14 @@ sim: netlist
 budget: netlist
 	tclsh tcl/budget_report.tcl
 
+# OUTSIDE CI
+# Each writes its document under doc/ and fails where a bench gave no figures.
+convergence: netlist
+	CONVERGENCE_OPTIONS="$(CONVERGENCE_OPTIONS)" tclsh tcl/convergence.tcl
+
+crossings: netlist
+	CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)" JOBS="$(JOBS)" tclsh tcl/crossings.tcl
+
 # LAYOUT
 # Magic draws into an empty folder, so no old .mag is ever read back.
 layout:
@@ -57,4 +65,4 @@ layout-png: layout
 clean:
 	rm -rf build
 
-.PHONY: all netlist test sim budget layout layout-png clean
+.PHONY: all netlist test sim budget convergence crossings layout layout-png clean
