@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 set rise 20e-6
-set enabled 0.6e-3
+set enabled 0.5e-3
 set parked 100e-6
 set tail 100e-6
 
@@ -36,7 +36,9 @@ proc settling {plot edge stop} {
 }
 
 bench::guard settle {
-    set setting [bench::find_setting settle 6000.0]
+    # The held setting stands in for a clocked search, since the settling time moves by no
+    # more than the corner's error; the thd bench's check run measures that error.
+    set setting [bench::held_vtune settle 6000.0]
     set vtune [dict get $setting vtune]
 
     set fall [expr {$rise + $enabled}]
@@ -52,4 +54,4 @@ bench::guard settle {
 bench::figure t_us [expr {1e6 * $first}]
 bench::figure t_us [expr {1e6 * $second}]
 bench::figure vtune_v $vtune
-bench::figure fc_set_khz [expr {[dict get $setting fc] / 1000.0}]
+bench::figure fc_held_khz [expr {[dict get $setting fc] / 1000.0}]

@@ -55,6 +55,7 @@ bench::figure spur_khz [expr {$spurFrequency / 1000.0}]
 bench::figure fund_mv [expr {1000 * $fundamental}]
 bench::figure vtune_v $vtune
 bench::figure fc_set_khz [expr {[dict get $setting fc] / 1000.0}]
+bench::figure held_vtune_v [dict get $setting held_vtune]
 bench::figure ipd_tone_ua [expr {1e6 * $onPd}]
 bench::figure iset_tone_ua [expr {1e6 * $onSet}]
 bench::figure vgate_ripple_mv [expr {1000 * $ripple}]

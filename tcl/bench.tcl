@@ -179,21 +179,29 @@ proc bench::law {target} {
     return [list $start [expr {$target / (0.15 + $start)}]]
 }
 
-# vtune for a corner of target Hz with the doubler running. The held circuit's AC search
-# gives vgate, and vgate - VDD is the first vtune of the clocked two-tone runs, which go on by
-# secant from the held slope. Leaves the clocked deck open; the last two-tone run is the check
-# of the setting, and its results are returned.
-proc bench::find_setting {name target {extra {.option klu}}} {
+# Held setting for a corner of target Hz: the held circuit's AC search gives vgate, and
+# vtune = vgate - VDD stands in for it with the doubler running. Leaves the clocked deck open
+# and returns the held fit with its vtune.
+proc bench::held_vtune {name target {extra {.option klu}}} {
     variable vdd
-    variable last
     open_held ${name}_held
     set held [find_held_setting $target]
     session::stop
-
     open_deck $name $extra
-    set start [expr {min($vdd, max(0.0, [dict get $held vgate] - $vdd))}]
-    set found [meas::search bench::corner_at $target $start [dict get $held slope] 0.0 $vdd 0.01 4]
+    dict set held vtune [expr {min($vdd, max(0.0, [dict get $held vgate] - $vdd))}]
+    return $held
+}
+
+# vtune for a corner of target Hz with the doubler running, from the held setting on by secant
+# with the held slope. Leaves the clocked deck open; the last two-tone run is the check of the
+# setting, and its results are returned with the held setting's vtune as held_vtune.
+proc bench::find_setting {name target {extra {.option klu}}} {
+    variable vdd
+    variable last
+    set held [held_vtune $name $target $extra]
+    set found [meas::search bench::corner_at $target [dict get $held vtune] [dict get $held slope] 0.0 $vdd 0.01 4]
     note "setting search for [expr {$target / 1000.0}] kHz: [llength [dict get $found history]] clocked runs from the held vgate [format %.4f [dict get $held vgate]] V, vtune and corner [dict get $found history]"
+    dict set last held_vtune [dict get $held vtune]
     return $last
 }
 
