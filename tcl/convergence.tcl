@@ -46,11 +46,13 @@ set failures {}
 foreach step $pumpSteps {
     set run [runs::sim $config pump_$step $corner $folder/pump_$step]
     if {[dict get $run figures] eq ""} {
-        lappend failures "the doubler bench at $step gave no figures (exit [dict get $run status])"
+        lappend failures "the doubler bench at $step gave no figures (exit [dict get $run status]): [dict get $run trouble]"
         continue
     }
+    set figures [dict get $run figures]
     dict set rows pump $step [dict create cpu [dict get $run cpu] \
-        ripple [runs::figure [dict get $run figures] ripple_mv]]
+        ripple [runs::figure $figures ripple_mv] gap [runs::figure $figures gap_ns min] \
+        settle [runs::figure $figures settle_us] level [runs::figure $figures vgate_hi_v]]
     puts "pump $step: [dict get $rows pump $step]"
 }
 
@@ -64,7 +66,7 @@ foreach entry $thdRuns {
         [list HEILO_STEP $step HEILO_OPTIONS $options]]
     set figures [dict get $run figures]
     if {$figures eq "" || ![dict exists $figures thd_db]} {
-        lappend failures "the thd bench at $label gave no figures (exit [dict get $run status])"
+        lappend failures "the thd bench at $label gave no figures (exit [dict get $run status]): [dict get $run trouble]"
         continue
     }
     dict set rows thd $label [dict create cpu [dict get $run cpu] step $step options $options \
@@ -76,24 +78,32 @@ foreach entry $thdRuns {
 
 # AGREEMENT WITH THE FINEST STEP
 set verdicts {}
-if {[dict exists $rows pump [lindex $pumpSteps end]] && [dict exists $rows pump $pumpProduct]} {
-    set finest [dict get $rows pump [lindex $pumpSteps end] ripple]
-    set ok [runs::agrees [dict get $rows pump $pumpProduct ripple] $finest relative 0.1]
-    dict set verdicts pump $ok
+set pumpAgree {}
+set pumpFinest [lindex $pumpSteps end]
+if {[dict exists $rows pump $pumpFinest]} {
+    set finest [dict get $rows pump $pumpFinest ripple]
+    foreach step $pumpSteps {
+        if {![dict exists $rows pump $step]} continue
+        if {[runs::agrees [dict get $rows pump $step ripple] $finest relative 0.1]} { lappend pumpAgree $step }
+    }
+    dict set verdicts pump [expr {$pumpProduct in $pumpAgree}]
 } else {
-    lappend failures "the doubler bench has no figure at its product step or at the finest step"
+    lappend failures "the doubler bench has no figure at the finest step"
 }
 set finestLabel "[nanoseconds [lindex $thdSteps end]] ns"
 set productLabel "[nanoseconds $thdProduct] ns"
-if {[dict exists $rows thd $finestLabel] && [dict exists $rows thd $productLabel]} {
+set thdAgree {}
+if {[dict exists $rows thd $finestLabel]} {
     set finest [dict get $rows thd $finestLabel]
     dict for {label row} [dict get $rows thd] {
-        dict set rows thd $label agrees [expr {[runs::agrees [dict get $row thd] [dict get $finest thd] decibel 1.0] \
+        set ok [expr {[runs::agrees [dict get $row thd] [dict get $finest thd] decibel 1.0] \
             && [runs::agrees [dict get $row spur] [dict get $finest spur] decibel 1.0]}]
+        dict set rows thd $label agrees $ok
+        if {$ok} { lappend thdAgree $label }
     }
-    dict set verdicts thd [dict get $rows thd $productLabel agrees]
+    dict set verdicts thd [expr {$productLabel in $thdAgree}]
 } else {
-    lappend failures "the thd bench has no figure at its product step or at the finest step"
+    lappend failures "the thd bench has no figure at the finest step"
 }
 
 # REPORT
@@ -104,12 +114,13 @@ lappend lines "# Time step of the clocked benches" ""
 lappend lines "The doubler switches its flying capacitors on every edge of the 500 kHz clock, and vgate takes a step of charge each time. A transient that is allowed large steps between edges integrates that step coarsely, and the error shows as ripple on vgate that is not in the circuit. We run the doubler bench and the thd bench at $corner, the corner where the error was first seen, at several largest steps, and compare each figure with the finest step." ""
 lappend lines "Agreement means ripple within 10% and THD and spur within 1 dB of the finest step. The product benches run at the step marked product. The doubler bench takes its step from its own tran line (`$pumpLine`), and the command benches from the bench code, where make convergence overrides it through HEILO_STEP and adds .option words through HEILO_OPTIONS." ""
 lappend lines "## Doubler bench" ""
-lappend lines "| Largest step | Ripple (mV) | CPU (s) | Note |" "|---|---|---|---|"
+lappend lines "| Largest step | Ripple (mV) | vgate at vtune = VDD (V) | Settling (us) | Gap (ns) | CPU (s) | Note |" "|---|---|---|---|---|---|---|"
 foreach step $pumpSteps {
-    if {![dict exists $rows pump $step]} { lappend lines "| $step | not measured | | |"; continue }
-    set row [dict get $rows pump $step]
     set note [expr {$step eq $pumpProduct ? "product" : ($step eq [lindex $pumpSteps end] ? "finest" : "")}]
-    lappend lines [format "| %s | %.3f | %.0f | %s |" $step [dict get $row ripple] [dict get $row cpu] $note]
+    if {![dict exists $rows pump $step]} { lappend lines "| $step | not measured | | | | | $note |"; continue }
+    set row [dict get $rows pump $step]
+    lappend lines [format "| %s | %.3f | %.4f | %.1f | %.1f | %.0f | %s |" $step [dict get $row ripple] \
+        [dict get $row level] [dict get $row settle] [dict get $row gap] [dict get $row cpu] $note]
 }
 lappend lines ""
 lappend lines "## Thd bench" ""
@@ -128,10 +139,12 @@ foreach entry $thdRuns {
 lappend lines ""
 lappend lines "## Result" ""
 if {[dict exists $verdicts pump]} {
-    lappend lines "- The doubler bench's product step of $pumpProduct [expr {[dict get $verdicts pump] ? "agrees" : "does not agree"}] with the finest step on ripple."
+    set state [expr {[dict get $verdicts pump] ? "agrees" : ([dict exists $rows pump $pumpProduct] ? "does not agree" : "gave no figures")}]
+    lappend lines "- Doubler bench: the steps whose ripple agrees with the finest are [join [lmap step $pumpAgree {string cat $step}] {, }]. Its own step of $pumpProduct $state."
 }
 if {[dict exists $verdicts thd]} {
-    lappend lines "- The command benches' product step of $productLabel [expr {[dict get $verdicts thd] ? "agrees" : "does not agree"}] with the finest step on THD and spur."
+    set state [expr {[dict get $verdicts thd] ? "agrees" : ([dict exists $rows thd $productLabel] ? "does not agree" : "gave no figures")}]
+    lappend lines "- Thd bench: the runs whose THD and spur agree with the finest step are [join $thdAgree {, }]. The command benches' step of $productLabel $state."
 }
 if {[llength $optionSets] == 0} {
     lappend lines "- No .option set was tried in this run (CONVERGENCE_OPTIONS was empty)."

@@ -107,7 +107,7 @@ proc runs::agrees {value reference how limit} {
 
 # Runs signoff sim on one bench at one corner on one core, with extra environment. Returns a
 # dict of status (the exit code), cpu (user and system seconds of signoff sim and all that it
-# started), the figures it printed (empty where none), and its output.
+# started), the figures it printed (empty where none), its output and its first error line.
 proc runs::sim {config bench corner out {environment {}}} {
     variable root
     set timing [file join $out cpu.txt]
@@ -131,11 +131,12 @@ proc runs::sim {config bench corner out {environment {}}} {
     }
     set figures {}
     catch {set figures [figures $output $bench $corner]}
+    set trouble [lindex [lsearch -all -inline -regexp [split $output "\n"] {Error|error:|too small|aborted}] 0]
     set channel [open [file join $out output.txt] w]
     puts $channel $output
     close $channel
     return [dict create status $code cpu [expr {[lindex $words 0] + [lindex $words 1]}] \
-        figures $figures output $output]
+        figures $figures output $output trouble $trouble]
 }
 
 # Short commit of the worktree, marked where it holds changes that are not committed.
