@@ -33,3 +33,17 @@ One note for each failure met while building the first cut: what was seen, why, 
 
 - **Transresistance of 158 kOhm at vtune = VDD.** The gain bench first ran at vtune = VDD, where gm is three times its 6 kHz value and a 160 mV output drives gm_fb past its 0.38 uA branch bias, so its current clips and the DC gain rises. Full-scale signals are handled up to the 6 kHz setting; the gain bench runs at vtune = 0.2 VDD, near that setting at every corner.
 - **Held benches saw the channel disabled.** The enable source starts low for the parked-start benches, so the operating point of the held circuit had every current off and the AC gain was 1e-15. The held benches start with en high.
+
+## Redesign for corners and mismatch
+
+The cells, the CMFB and the caps were redesigned around a tracking bias (heilo_gbias), whose unit current follows G. These failures were met on the way, in the held circuit at tt unless a corner is named.
+
+- **No operating point at the bottom of the tuning range.** With the unit current equal to 80 mV times the replica's G, it fell to a few nA at vgate = VDD, and ngspice's gmin and source stepping both failed, leaving a transient-op state with the integrator nodes near 0 V. A floor sink of about 12 nA on the replica's A node keeps every cell alive there.
+- **Copies in triode at the top of the range.** The cascode bias of heilo_gbias and of the first CMFB was one pfet_01v8_lvt of 1/8 at 0.1 uA, only 0.63 V below VDD, which left the p copies 0.14 to 0.2 V of Vsd at 350 nA. The follower loops of the CMFB halves then lost control of X, and the common mode sat 50 mV high at vgate = 2.94 V. The diodes are now three segments long (L = 24 um).
+- **v1 pulled to ground at enable.** CMFB halves biased from the fixed 0.5 uA bias woke within a few us, while the cells, on tens of nA, woke after 100 us or more. The CMFB sinks pulled v1 to 0 V, the cells whose inputs sit on v1 stayed off, and v1 crawled back over more than 500 us. The halves now take the tracking unit current, so the CMFB and the cells wake together.
+- **Slow wake-up of the cells.** The unit mirrors of each cell (L = 40 um) put about 36 pF on the ib node, which the unit current charges in hundreds of us at the bottom of the range. Unit devices of W = 4 um in 2 um fingers and L = 16 um cut that to about 7 pF.
+- **Stuck common-mode states with a static sink.** Two attempts split each node sink into a large static part, biased from the unit current for matching, and a small fast part under the loop. Both had a second operating point (the nodes at 0 V, then 0.15 to 0.47 V low), because the static part kept sinking while the cells on those nodes stopped sourcing. The sinks are now all under the loop, and the operating point is unique from vgate = VDD to 2 VDD at the four corners.
+- **Common mode 25 mV high from the node sinks.** The sinks were two-segment chains whose cascode took its gate from the diode node, leaving the chain 0.18 V, so the drain-side segment left saturation and the sinks took 10% less than the cells gave. A separate cascode bias (jc, a long diode at the unit current) gives the sinks 0.3 V.
+- **Common mode 30 mV high from the reference copy.** The 6u reference into the diode node ran in one pfet_01v8_lvt of 8/21, whose cascode bias was set for 3u, so the copy sat in triode. It is two fingers wide.
+- **v1 common-mode margin of 40 degrees at vgate = 2 VDD.** The second pole is the flipped-follower node of the CMFB halves. The v1 node's grounded units now sit behind 100 kOhm (a zero near 400 kHz), and the diode node carries 6u with the sinks at load/2, which halves the loop gain. The margin is 57 degrees on v1 and 87 degrees on vout at tt.
+- **Low-end fit failed at ss_hot.** The range bench let the vtune = 0 run settle for 0.4 ms, while the corner there is 1 to 1.5 kHz and the filter's own decay takes 1/(zeta*w0), about 160 to 280 us. The fit took the start-up with it. The low end now settles for 1.2 ms.
