@@ -45,7 +45,7 @@ bench::guard settle {
     set back [expr {$fall + $parked}]
     set stop [expr {$back + $enabled}]
     bench::set_parameters [list vtune_set $vtune tone1 0 tone2 0 counter1 0 en_rise $rise en_fall $fall en_back $back]
-    set plot [bench::transient $stop 0 {v(outp) v(outn)}]
+    set plot [bench::transient $stop 0 {v(outp) v(outn)} [bench::step fit]]
     set first [settling $plot $rise $fall]
     set second [settling $plot $back $stop]
 }

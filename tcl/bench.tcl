@@ -9,7 +9,8 @@ namespace eval bench {
     variable vdd
     variable raw 0
     variable last {}
-    variable step 10e-9
+    variable step 10e-9             ;# tone runs, where vgate ripple reaches the figures
+    variable fitStep 20e-9          ;# two-tone fits and settling
     variable options {}
 }
 
@@ -25,11 +26,14 @@ proc bench::setting {name} {
 
 # STEP AND OPTIONS
 
-# Largest transient step, in seconds. HEILO_STEP overrides it for make convergence.
-proc bench::step {} {
+# Largest transient step, in seconds, of a tone run or of a fit (two-tone runs and settling).
+# HEILO_STEP overrides both for make convergence.
+proc bench::step {{use tone}} {
     variable step
+    variable fitStep
+    if {$use ni {tone fit}} { error "step: use is tone or fit, not $use" }
     if {![info exists ::env(HEILO_STEP)] || $::env(HEILO_STEP) eq ""} {
-        return $step
+        return [expr {$use eq "fit" ? $fitStep : $step}]
     }
     set value $::env(HEILO_STEP)
     if {![string is double -strict $value] || $value != $value || $value <= 0 || $value > 1e-6} {
@@ -120,7 +124,7 @@ proc bench::set_parameters {pairs} {
 }
 
 # Runs a transient and returns the raw plot of the saved vectors from a little before start.
-# The largest step is that of the clocked benches unless one is given.
+# The largest step is that of a tone run unless one is given.
 proc bench::transient {stop start vectors {step {}}} {
     set start [expr {max(0.0, $start - 2e-6)}]
     if {$step eq ""} { set step [step] }
@@ -151,7 +155,7 @@ proc bench::two_tone {vtune tones amplitude settle window} {
     lassign $tones f1 f2
     set_parameters [list vtune_set $vtune tone1 $amplitude freq1 $f1 tone2 $amplitude freq2 $f2 counter1 0]
     set plot [transient [expr {$settle + $window}] $settle \
-        {v(outp) v(outn) v(xdut.vtp) v(xdut.vtn) v(xdut.v1p) v(xdut.v1n)}]
+        {v(outp) v(outn) v(xdut.vtp) v(xdut.vtn) v(xdut.v1p) v(xdut.v1n)} [step fit]]
     set times [meas::vector $plot time]
     set out [difference $plot v(outp) v(outn)]
     set in [difference $plot v(xdut.vtp) v(xdut.vtn)]

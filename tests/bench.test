@@ -13,14 +13,18 @@ proc with {name value body} {
 
 # STEP
 
-test step-default "without HEILO_STEP the product step is 10 ns" -body {
+test step-default "without HEILO_STEP a tone run steps 10 ns and a fit 20 ns" -body {
     unset -nocomplain ::env(HEILO_STEP)
-    bench::step
-} -result 10e-9
+    list [bench::step] [bench::step tone] [bench::step fit]
+} -result {1e-8 1e-8 2e-8}
 
-test step-override "HEILO_STEP sets the step in seconds" -body {
-    with HEILO_STEP 5e-9 { bench::step }
-} -result 5e-9
+test step-override "HEILO_STEP sets both steps in seconds" -body {
+    with HEILO_STEP 5e-9 { list [bench::step tone] [bench::step fit] }
+} -result {5e-9 5e-9}
+
+test step-use "a use other than tone or fit fails" -body {
+    bench::step settle
+} -returnCodes error -match glob -result {step: use is tone or fit*}
 
 test step-unit-missing "a step written in nanoseconds, zero or a garbled one fails" -body {
     list [catch {with HEILO_STEP 5 { bench::step }}] [catch {with HEILO_STEP 0 { bench::step }}] \
