@@ -5,7 +5,9 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 bench::guard range {
     bench::open_deck range {.option klu}
-    set low [bench::two_tone 0.0 {2000 6000} 0.25e-6 0.4e-3 0.5e-3]
+    # The low end keeps 0.5 ms to settle and a 1 ms window, since its corner falls to 1.4 kHz
+    # at ss_cold; 0.4 ms and 0.5 ms there read Q 7% low.
+    set low [bench::two_tone 0.0 {2000 5000} 0.25e-6 0.5e-3 1e-3]
     set high [bench::two_tone $bench::vdd {8000 16000} 0.25e-6 0.3e-3 0.25e-3]
 }
 
