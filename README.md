@@ -82,11 +82,16 @@ make        # netlist every leaf schematic and print the typical results table
 make test   # the measurement code's tests, then signoff run on each configuration in signoff/
 make sim BENCH=range CORNER=tt
 make budget # each device's share of the offset and the noise at tt, into doc/budget.md
+make convergence  # the doubler and thd benches at ss_cold at several time steps, into doc/convergence.md
+make crossings    # the short block benches, range and thd at the crossings, into doc/crossings.md
+make crossings CROSSINGS=ss_cold_hv_rclow CROSSING_BENCHES=gmdc JOBS=1   # a trial on part of the set
 ```
+
+The tone runs of the clocked benches take a largest time step of 10 ns and their two-tone fits and settling runs 20 ns, from the convergence study in doc/convergence.md. HEILO_STEP (in seconds) and HEILO_OPTIONS (.option words) override the step and add options for that study alone. make convergence and make crossings run outside CI, on at most two cores, through an overlay configuration under build/ that includes signoff/heilo.toml and adds the doubler copies or the crossing corners.
 
 Each leaf cell is an xschem schematic, cells/NAME/NAME.sch with its symbol, and is edited in xschem. `make netlist` writes build/netlist/NAME.spice from it and fails on any non-zero xschem exit, a missing netlist or a missing symbol. The levels above them are SPICE in spice/. The benches are in benches/, and the measurement code they share is in tcl/.
 
-The typical table comes from `signoff sim signoff/heilo.toml $(BENCHES) --corner tt --out build/table`, with the benches listed in BENCHES in the Makefile, and make prints the build/table/spec/table.md that it writes. The offset bench runs its 30 mismatch samples there too, about 12 minutes on one core. signoff sim exits 1 both when a row is missed and when a bench fails to run, and 2 when it cannot read the configuration or does not know a bench. make tells the first two apart by the table's Status column, where the rows of a bench that crashed or printed nothing read "not measured". Every bench of the table has at least one row, so a crash always shows there.
+The typical table comes from `signoff sim signoff/heilo.toml $(BENCHES) --corner tt --out build/table`, with the benches listed in BENCHES in the Makefile, and make prints the build/table/spec/table.md that it writes. The offset bench runs its 30 mismatch samples there too, about 12 minutes on one core, and the thd_mm bench its 10. signoff sim exits 1 both when a row is missed and when a bench fails to run, and 2 when it cannot read the configuration or does not know a bench. make tells the first two apart by the table's Status column, where the rows of a bench that crashed or printed nothing read "not measured". Every bench of the table has at least one row, so a crash always shows there.
 
 GNU make exits 0 or 2. On a failure it prints the reason and the failed step's own status (`Error 1`).
 
