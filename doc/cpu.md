@@ -1,0 +1,59 @@
+# CPU time of the clocked benches
+
+The clocked benches simulate the whole channel with the doubler running, and their cost is set by how many milliseconds they simulate and by the largest time step. We cut both where the figures allow it, and checked the figures against the runs before the change.
+
+## What changed
+
+- **6 kHz setting.** The thd bench starts from the held circuit's AC search (clock stopped, vgate through its probe pin), takes vtune = vgate - VDD and runs one clocked two-tone check. A second check run is made only where the first misses the 6 kHz target by more than 1% (at ff_cold it did, by 2%, and at the other corners it did not). The search used to start from the tuning law and took three clocked runs.
+- **Tone run.** The thd bench settles for 0.3 ms and takes its DFT over 0.5 ms, which still holds whole periods of every harmonic and of every line at k x 500 kHz +- n x 2 kHz. It used to take 2 ms.
+- **Settling.** The settle bench takes vtune from the held setting with no clocked check, and enables for 0.5 ms twice instead of 1.2 ms. The thd bench's check run measures how far the held setting lands from 6 kHz clocked (within 0.7% at tt, ss_cold and ss_hot, and 2.1% low at ff_cold), and the settling time moves by about as much.
+- **Range.** The high end uses tones of 8 and 16 kHz over 0.25 ms. The low end keeps its 0.5 ms to settle and 1 ms window, because its corner falls to 1.4 kHz at ss_cold and a shorter run read Q 7% low there.
+- **Step.** The tone runs take a largest step of 10 ns, and the two-tone fits and the settling run 20 ns. Before, every run took 50 ns, which puts about 3.8 mV of false ripple on vgate at ss_cold and reads the spur 25 dB high (doc/convergence.md).
+
+## Step of the tone runs
+
+make convergence shows THD within 0.01 dB and the vgate ripple within 3% from 10 to 5 ns at ss_cold. The nominal spur there is -148 dBc at 10 ns and -152 dBc at 5 ns. Both lie nearly 90 dB under the specification's limit, and the line is so small that it still moves with the step. Under mismatch the spur is a real line some 35 dB larger, and there 10 and 5 ns agree within 0.1 dB:
+
+| Sample (tt) | Spur at 10 ns (dBc) | Spur at 5 ns (dBc) |
+|---|---|---|
+| 1 | -112.665 | -112.667 |
+| 2 | -123.095 | -123.179 |
+
+These are from `signoff sim signoff/heilo.toml thd_mm --corner tt --samples 2 -j 1`, without and with HEILO_STEP=5e-9, on commits 519c9a2 and c5b0bd5 (the thd_mm bench is the same in both).
+
+## CPU per bench and corner
+
+Each figure is the user and system time of `/usr/bin/time signoff sim signoff/heilo.toml BENCH --corner CORNER -j 1`, on one core of this machine while other jobs shared it. Before is commit 9c91360. After is commit 5af90ac, except settle at tt and ss_cold, which ran on c5b0bd5 with the same settle bench. The old range and settle benches were run at ss_cold only, to keep the before runs within the time we had.
+
+| Bench | Corner | Before (s) | After (s) |
+|---|---|---|---|
+| thd | tt | 756 | 428 |
+| thd | ss_cold | 662 | 352 |
+| thd | ss_hot | 636 | 413 |
+| thd | ff_cold | 711 | 551 |
+| range | tt | not run | 374 |
+| range | ss_cold | 289 | 341 |
+| range | ss_hot | not run | 371 |
+| range | ff_cold | not run | 404 |
+| settle | tt | not run | 203 |
+| settle | ss_cold | 625 | 206 |
+| settle | ss_hot | not run | 200 |
+| settle | ff_cold | not run | 203 |
+| thd_mm, 10 samples | tt | (new) | 2348 |
+
+The thd and settle benches cost about a third to a half of what they did. The range bench costs more than before, because its low end keeps its length and a 20 ns step costs more a millisecond than 50 ns did. The new thd_mm and spur_mm rows take about 235 s a sample, or 39 CPU-minutes for ten, which is about what the three clocked benches give back over the four corners. The sum of the CI run stays near where it was, and the ten samples run in parallel on the CI's cores.
+
+## Figures against the runs before
+
+The changed benches give the figures of the old ones within the accuracy of the setting (vtune differs by a few mV between the searches):
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| thd_db | tt | -62.37 | -62.26 |
+| thd_db | ss_cold | -59.29 | -59.33 |
+| thd_db | ss_hot | -67.93 | -67.94 |
+| thd_db | ff_cold | -54.22 | -54.17 |
+| fc_set_khz | tt | 6.009 | 5.967 |
+| settle t_us, worst | ss_cold | 59.53 | 59.82 |
+| fc_hi_khz, q_hi | ss_cold | 17.143, 0.7223 | 17.129, 0.7216 |
+| fc_lo_khz, q_lo | ss_cold | 1.4236, 0.6749 | 1.4238, 0.6749 |
