@@ -21,6 +21,8 @@ bench::guard offset {
     set lowSweep [sweep [dict get $low vgate]]
     set high [bench::find_held_setting 6000.0]
     set highSweep [sweep [dict get $high vgate]]
+    set lowOverdrive [bench::overdrive [dict get $low vgate]]
+    set highOverdrive [bench::overdrive [dict get $high vgate]]
 }
 
 # FIGURES
@@ -37,5 +39,7 @@ foreach run [list $lowSweep $highSweep] {
 }
 bench::figure vgate_3k_v [dict get $low vgate]
 bench::figure vgate_6k_v [dict get $high vgate]
+bench::figure overdrive_3k_mv [expr {1000 * $lowOverdrive}]
+bench::figure overdrive_6k_mv [expr {1000 * $highOverdrive}]
 bench::figure fc_3k_khz [expr {[dict get $low fc] / 1000.0}]
 bench::figure fc_6k_khz [expr {[dict get $high fc] / 1000.0}]

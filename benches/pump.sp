@@ -68,7 +68,7 @@ vservo_hi ib_servo_hi 0 0.6
 
 .control
 save v(vgate_lo) v(vgate_hi) v(ph1_hi) v(ph2_hi) v(vdd_hi) i(vsup_hi) i(vtune_hi)
-tran 2n 100u 0 1.9n
+tran 10n 100u
 
 * LEVELS AND RIPPLE
 meas tran level_lo avg v(vgate_lo) from=90u to=100u

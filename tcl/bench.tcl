@@ -240,6 +240,18 @@ proc bench::held_parameters {} {
     return [list clock_on 0 ac_pd 1 en_start $vdd]
 }
 
+# Triode overdrive of gm_fwd at the held vgate: vgate less its drain-side X node and its
+# threshold with body effect, from the operating point.
+proc bench::overdrive {vgate} {
+    session::send "alter vhold dc=$vgate"
+    session::send "op"
+    session::send "let triode_vth = @m.xdut.xcore.xgmfwd.xmt1.msky130_fd_pr__nfet_g5v0d10v5\[vth\]"
+    set plot [write {v(xdut.xcore.xgmfwd.xp) triode_vth}]
+    set x [lindex [meas::vector $plot v(xdut.xcore.xgmfwd.xp)] 0]
+    set vth [lindex [meas::vector $plot triode_vth] 0]
+    return [expr {$vgate - $x - $vth}]
+}
+
 proc bench::held_fit {vgate} {
     session::send "alter vhold dc=$vgate"
     # ac lin 2 gives a single point in ngspice, so take the ends of four

@@ -47,3 +47,12 @@ The cells, the CMFB and the caps were redesigned around a tracking bias (heilo_g
 - **Common mode 30 mV high from the reference copy.** The 6u reference into the diode node ran in one pfet_01v8_lvt of 8/21, whose cascode bias was set for 3u, so the copy sat in triode. It is two fingers wide.
 - **v1 common-mode margin of 40 degrees at vgate = 2 VDD.** The second pole is the flipped-follower node of the CMFB halves. The v1 node's grounded units now sit behind 100 kOhm (a zero near 400 kHz), and the diode node carries 6u with the sinks at load/2, which halves the loop gain. The margin is 57 degrees on v1 and 87 degrees on vout at tt.
 - **Low-end fit failed at ss_hot.** The range bench let the vtune = 0 run settle for 0.4 ms, while the corner there is 1 to 1.5 kHz and the filter's own decay takes 1/(zeta*w0), about 160 to 280 us. The fit took the start-up with it. The low end now settles for 1.2 ms.
+- **Q of 0.96 at the low end from the fit alone.** Tones of 2 and 6 kHz against a 1.4 kHz corner put the fit where the cells' own poles dominate the phase; the held circuit gave Q 0.70 with tones of 1.25 and 2.5 kHz and 0.96 with 2 and 6 kHz. The range bench fits each end with tones near its corner.
+- **Supply current of 77 uA at vtune = VDD.** The unit current followed G up to 350 nA. A smaller sink on node B of heilo_gbias makes its feedback device cut off above about 0.16 uA, which caps the unit current; 49.9 uA at tt. The cap raised the excess phase at the top of the range (Q 0.81 at ff_cold), which series resistors on the floating capacitors now cancel (0.76).
+
+### Common-mode balance under mismatch (cm_match_mm), three attempts
+
+Each attempt was measured with the offset bench's mismatch samples at tt (held circuit).
+1. CMFB halves of 3u each with a 600 kOhm averager and a sense triode of W = 0.75 um on vgate: common mode of each node 18 to 20 mV at 1 sigma, v1 against vout 11.9 mV at 1 sigma, 49.8 mV worst of 30 samples. The error is the diode node's current mismatch (three halves of 3u) over three times the sense conductance, about 0.4 uS.
+2. Diode node at 12u and 18u for v1 to recover phase margin: the loop gain fell with the ratio, and the systematic v1 error grew to 14 mV at vgate = VDD.
+3. Halves of u each with a 1.2 MOhm averager, a sense triode of W = 3 um, and four grounded units per node so the diode node can run at 6u on both loops with 61 to 86 degrees: 10 mV per node and 5.4 mV between the loops at 1 sigma, 18.3 mV worst of 10 samples. The averager now limits the sense conductance (0.9 uS). The row stays open.
