@@ -113,13 +113,19 @@ proc terminals {shapes} {
         foreach cut $cuts {if {[overlaps $pad $cut]} {set gate 1}}
         if {$gate} {lappend gates $pad} else {lappend pads $pad}
     }
-    if {[llength $pads] != 2} {
+    if {[llength $pads] < 2} {
         error "expected a source and a drain pad, found [llength $pads]"
     }
     set pads [lsort -real -index 0 $pads]
     dict set result left [lindex $pads 0]
     dict set result right [lindex $pads end]
+    dict set result pads $pads
     dict set result gates [lsort -real -index 1 $gates]
+    set drawn {}
+    dict for {layer rects} $shapes {
+        if {$layer ne "checkpaint"} {lappend drawn {*}$rects}
+    }
+    dict set result bbox [bounds $drawn]
     foreach layer {nmos pmos mvnmos mvpmos} {
         if {[dict exists $shapes $layer]} {dict set result channel [bounds [dict get $shapes $layer]]}
     }
@@ -164,10 +170,10 @@ proc device {name type x y params} {
     identify $name
     set placed [dict create]
     dict for {key value} $local {
-        if {$key eq "gates"} {
+        if {$key in {gates pads}} {
             set moved {}
             foreach gate $value {lappend moved [shift $gate $x $y]}
-            dict set placed gates $moved
+            dict set placed $key $moved
         } else {
             dict set placed $key [shift $value $x $y]
         }
@@ -362,8 +368,10 @@ proc mim {name size x y} {
     device $name sky130_fd_pr__cap_mim_m3_1 [expr {$x - $x1}] [expr {$y - $y1}] $params
 }
 
-# label a pin on a metal rectangle
+# label a pin on a metal rectangle, and keep the rectangle for the core
 proc pin {name layer x1 y1 x2 y2} {
+    global pump_pins
+    set pump_pins($name) [list $x1 $y1 $x2 $y2]
     paint_rect $layer $x1 $y1 $x2 $y2
     box values [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]] \
         [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]]
@@ -657,30 +665,739 @@ proc draw_pump {} {
 }
 
 # CORE
-# The pump sits at the bottom end with its vgate exit on the core's vertical
-# axis. The three transconductors go above it, mirrored about that axis.
-set core(axis) 125.0
+# The pump sits at the bottom with its vgate exit on the core's vertical
+# axis. Above it come the triode array, the tracking bias and the three
+# transconductors in rows, each row mirrored about the axis with the p
+# halves on the left and the n halves on the right.
+set core(width) 280.0
+set core(axis) 140.0
 set core(pump_y) 2.5
+set core(row_start) 81.0
+
+# DEVICE SIZES
+# W is a segment's width summed over its fingers, L its length, and a chain
+# is a series stack of equal segments. The cells' X sinks scale with sink.
+#   key   type  W       L     segments  fingers
+set gm_sizes {
+    MB0   n     8       8     5         1
+    MB1   n     8       8     5         1
+    MB2   n     24      8     5         3
+    MP0   p     3       8     6         1
+    MPC   p     3       8     2         1
+    MF    n     8       6     2         1
+    MS    n     8*sink  8     5         2
+    MI    p     3       8     6         1
+    MK    p     8       7     3         1
+    MKC   p     16      2     1         2
+    MO    p     8       7     3         1
+    MC    p     16      2     1         2
+    MT    t     1.25    7.25  8         1
+}
+set gbias_sizes {
+    MB0   n     40      8     2         4
+    MB1   n     8       8     2         1
+    MBC   n     8       8     2         1
+    MSA   n     8       8     2         1
+    MSB   n     40      8     2         4
+    MFA   n     24      6     2         2
+    MFB   n     3       6     2         1
+    MP0   p     1       8     2         1
+    MPA   p     1       8     2         1
+    MPB   p     1       8     2         1
+    MPC   p     1       8     1         1
+    MKA   p     4       8     4         1
+    MKB   p     4       8     2         1
+    MKC   p     6       1     1         1
+    ME    p     1       0.5   1         1
+    MO    p     4       8     4         1
+    MC    p     6       1     1         1
+    MT    t     1.25    7.25  8         1
+}
+
+# cell, sink, and the nets on ip in o1p o1n o2p o2n ib
+set gm_cells {
+    gmin  2.5 {vtp vtn v1p v1n v1p v1n ib_gm1}
+    gmfwd 4   {v1p v1n voutp voutn v1n v1p ib_gm2}
+    gmfb  4   {voutp voutn v1n v1p vdd vdd ib_gm3}
+}
+
+set core_ports {vdd vss en clk vtune vgate vtp vtn v1p v1n voutp voutn vcm ib ib_cmfb1 ib_cmfb2}
+
+# ROW GEOMETRY
+set rows(gap) 0.6               ;# between devices in a row
+set rows(track_pitch) 0.7
+set rows(track_top) 0.55        ;# first track below the device tops
+set rows(rail) 0.75             ;# rail centre above the device tops
+set rows(spacing) 1.0           ;# rail top to the next row
+set rows(link_pitch) 1.0
+set rows(bus_vss) 1.0
+set rows(bus_vdd) 3.0
+
+array set kit_type {
+    n sky130_fd_pr__nfet_01v8
+    p sky130_fd_pr__pfet_01v8_lvt
+    t sky130_fd_pr__nfet_g5v0d10v5
+}
+
+# CHAINS
+proc size_of {table key sink} {
+    foreach {name type width length segments fingers} $table {
+        if {$name eq $key} {
+            set width [expr [string map [list sink $sink] $width]]
+            return [list $type $width $length $segments $fingers]
+        }
+    }
+    error "no size for $key"
+}
+
+proc segment_params {type width length fingers} {
+    if {$type eq "t"} {
+        return "w $width l $length nf 1 guard 1 topc 0 botc 1"
+    }
+    set finger [format %g [expr {$width / double($fingers)}]]
+    return "w $finger l $length nf $fingers guard 0 topc 0 botc 1"
+}
+
+# A segment's pads alternate drain and source from its inner end.
+proc segment {name type params fingers drain gate source} {
+    set pads {}
+    for {set pad 0} {$pad <= $fingers} {incr pad} {
+        lappend pads [expr {$pad % 2 ? $source : $drain}]
+    }
+    dict create name $name type $type params $params pads $pads gate $gate dummy 0
+}
+
+proc chain {prefix name table key sink drain gate source} {
+    global kit_type
+    lassign [size_of $table $key $sink] type width length segments fingers
+    set params [segment_params $type $width $length $fingers]
+    set items {}
+    set from $drain
+    for {set k 1} {$k <= $segments} {incr k} {
+        set to [expr {$k == $segments ? $source : "${prefix}_${name}_$k"}]
+        lappend items [segment ${prefix}_$name$k $kit_type($type) $params $fingers $from $gate $to]
+        set from $to
+    }
+    return $items
+}
+
+# TRANSCONDUCTOR ROWS
+# Rows of one cell, bottom to top: followers and X sinks, bias sinks, follower
+# sources, then the flipped-follower and output mirrors. A row is
+# {kind left centre right}, its halves listed from the axis outward.
+proc gm_rows {cell sink ports} {
+    global gm_sizes
+    lassign $ports ip in o1p o1n o2p o2n ib
+    set pbias ${cell}_pbias
+    set pcasc ${cell}_pcasc
+    set halves [dict create]
+    foreach side {p n} input [list $ip $in] o1 [list $o1p $o1n] o2 [list $o2p $o2n] {
+        set x ${cell}_x$side
+        set g ${cell}_g$side
+        set f ${cell}_f$side
+        set m1 ${cell}_m1$side
+        set m2 ${cell}_m2$side
+        set c [concat \
+            [chain $cell mf$side $gm_sizes MF $sink $g $input $x] \
+            [chain $cell ms$side $gm_sizes MS $sink $x $ib vss]]
+        set b [chain $cell mi$side $gm_sizes MI $sink $g $pbias vdd]
+        set a [concat \
+            [chain $cell mkc$side $gm_sizes MKC $sink $f $pcasc $x] \
+            [chain $cell mk$side $gm_sizes MK $sink $f $g vdd] \
+            [chain $cell mc1$side $gm_sizes MC $sink $m1 $pcasc $o1] \
+            [chain $cell mo1$side $gm_sizes MO $sink $m1 $g vdd] \
+            [chain $cell mc2$side $gm_sizes MC $sink $m2 $pcasc $o2] \
+            [chain $cell mo2$side $gm_sizes MO $sink $m2 $g vdd]]
+        dict set halves $side [list $c $b $a]
+    }
+    lassign [dict get $halves p] cp bp ap
+    lassign [dict get $halves n] cn bn an
+    set rows {}
+    lappend rows [list n $cp [chain $cell mb0 $gm_sizes MB0 $sink $ib $ib vss] $cn]
+    lappend rows [list n {} [concat \
+        [chain $cell mb1 $gm_sizes MB1 $sink $pbias $ib vss] \
+        [chain $cell mb2 $gm_sizes MB2 $sink $pcasc $ib vss]] {}]
+    lappend rows [list p $bp [chain $cell mp0 $gm_sizes MP0 $sink $pbias $pbias vdd] $bn]
+    lappend rows [list p $ap [chain $cell mpc $gm_sizes MPC $sink $pcasc $pcasc vdd] $an]
+    return $rows
+}
+
+# TRACKING BIAS ROWS
+proc gbias_rows {} {
+    global gbias_sizes
+    set t gbias
+    set s 1
+    set rows {}
+    lappend rows [list n {} [concat \
+        [chain $t mfa $gbias_sizes MFA $s gbias_ga vcm gbias_a] \
+        [chain $t msa $gbias_sizes MSA $s gbias_a ib vss] \
+        [chain $t mb1 $gbias_sizes MB1 $s gbias_pbias ib vss] \
+        [chain $t mb0 $gbias_sizes MB0 $s ib ib vss] \
+        [chain $t msb $gbias_sizes MSB $s gbias_b ib vss] \
+        [chain $t mbc $gbias_sizes MBC $s gbias_pcasc ib vss] \
+        [chain $t mfb $gbias_sizes MFB $s gbias_gb vcm gbias_b]] {}]
+    set mirrors {}
+    foreach k {1 2 3 4 5} out {ib_gm1 ib_gm2 ib_gm3 ib_cmfb1 ib_cmfb2} {
+        lappend mirrors {*}[chain $t mc$k $gbias_sizes MC $s $out gbias_pcasc gbias_m$k]
+        lappend mirrors {*}[chain $t mo$k $gbias_sizes MO $s gbias_m$k gbias_ga vdd]
+    }
+    lappend rows [list p {} $mirrors {}]
+    lappend rows [list p {} [concat \
+        [chain $t mkca $gbias_sizes MKC $s gbias_a gbias_pcasc gbias_fa] \
+        [chain $t mka $gbias_sizes MKA $s gbias_fa gbias_ga vdd] \
+        [chain $t mea $gbias_sizes ME $s gbias_ga en vdd] \
+        [chain $t mpa $gbias_sizes MPA $s gbias_ga gbias_pbias vdd] \
+        [chain $t mp0 $gbias_sizes MP0 $s gbias_pbias gbias_pbias vdd] \
+        [chain $t mpc $gbias_sizes MPC $s gbias_pcasc gbias_pcasc vdd] \
+        [chain $t mpb $gbias_sizes MPB $s gbias_gb gbias_pbias vdd] \
+        [chain $t meb $gbias_sizes ME $s gbias_gb en vdd] \
+        [chain $t mkcb $gbias_sizes MKC $s gbias_b gbias_pcasc gbias_fb] \
+        [chain $t mkb $gbias_sizes MKB $s gbias_fb gbias_gb vdd]] {}]
+    return $rows
+}
+
+# TRIODE ARRAY
+# The eight segments of each cell's triode and of the bias replica (A to D)
+# sit in two rows, ABCDDCBA and DCBAABCD from the axis outward on both
+# sides, so that every chain has its centroid on the axis, with a dummy at
+# both ends of each row.
+set triode_rows {
+    {A B C D D C B A}
+    {D C B A A B C D}
+}
+set triode_chains {
+    A {gmin gmin_xp gmin_xn}
+    B {gmfwd gmfwd_xp gmfwd_xn}
+    C {gmfb gmfb_xp gmfb_xn}
+    D {gbias gbias_a gbias_b}
+}
+
+proc triode_length {cell segment} {
+    global gm_sizes gbias_sizes
+    lindex [size_of [expr {$cell eq "gbias" ? $gbias_sizes : $gm_sizes}] MT 1] 2
+}
+
+proc triode_array {} {
+    global triode_rows triode_chains gm_sizes kit_type
+    lassign [size_of $gm_sizes MT 1] type width length segments
+    set count [dict create]
+    set rows {}
+    set index 0
+    foreach pattern $triode_rows {
+        # numbering runs left to right across the row, so a chain's nodes stay short
+        set halves [dict create]
+        foreach side {left right} order [list [lreverse $pattern] $pattern] {
+            set items {}
+            foreach letter $order {
+                lassign [dict get $triode_chains $letter] cell first last
+                dict incr count $letter
+                set k [dict get $count $letter]
+                set from [expr {$k == 1 ? $first : "${cell}_mt_[expr {$k - 1}]"}]
+                set to [expr {$k == $segments ? $last : "${cell}_mt_$k"}]
+                set params [segment_params t $width [triode_length $cell $k] 1]
+                set pads [expr {$side eq "left" ? [list $to $from] : [list $from $to]}]
+                lappend items [dict create name ${cell}_mt$k type $kit_type(t) params $params \
+                    pads $pads gate vgate dummy 0]
+            }
+            if {$side eq "left"} {set items [lreverse $items]}
+            incr index
+            lappend items [dict create name dummy$index type $kit_type(t) \
+                params [segment_params t $width $length 1] pads {vss vss} gate vss dummy 1]
+            dict set halves $side $items
+        }
+        lappend rows [list t [dict get $halves left] {} [dict get $halves right]]
+    }
+    return $rows
+}
+
+# ROW PLACEMENT
+# Devices in a row are top-aligned. Every pad and gate is reached from a
+# metal3 track over the row: a via stack on the pad where the track crosses
+# it, or a metal2 stub. Tracks of nets that span rows meet a metal4 link.
+# Source pads on the row's supply rise to the rail in metal1.
+
+proc item_width {item} {
+    lassign [generate_item $item] def local
+    lassign [dict get $local bbox] x1 y1 x2 y2
+    expr {$x2 - $x1}
+}
+
+proc generate_item {item} {
+    generate [string range [dict get $item type] 0 end] [dict get $item params]
+}
+
+# place a row's items along x; returns {item origin_x flipped} in left-to-right order
+proc row_xs {row} {
+    global core rows
+    lassign $row kind left centre right
+    set placed {}
+    set total 0.0
+    foreach item $centre {set total [expr {$total + [item_width $item] + $rows(gap)}]}
+    set half_gap [expr {$kind eq "t" ? 2.6 : $rows(gap)}]
+    if {[llength $centre]} {
+        set total [expr {$total - $rows(gap)}]
+        set x [expr {$core(axis) - $total / 2.0}]
+        set left_edge [expr {$x - $rows(gap)}]
+        foreach item $centre {
+            set w [item_width $item]
+            lappend placed [list $item $x 0]
+            set x [expr {$x + $w + $rows(gap)}]
+        }
+        set right_edge $x
+    } else {
+        set left_edge [expr {$core(axis) - $half_gap}]
+        set right_edge [expr {$core(axis) + $half_gap}]
+    }
+    set x $left_edge
+    foreach item $left {
+        set w [item_width $item]
+        set x [expr {$x - $w}]
+        set placed [linsert $placed 0 [list $item $x 1]]
+        set x [expr {$x - $rows(gap)}]
+    }
+    set x $right_edge
+    foreach item $right {
+        set w [item_width $item]
+        lappend placed [list $item $x 0]
+        set x [expr {$x + $w + $rows(gap)}]
+    }
+    return $placed
+}
+
+# Pins of a placed row, y relative to the device tops. Returns a dict with
+# pins {net x kind y1 y2}, joins, drops to the rail, and the devices.
+proc row_plan {row} {
+    global rows
+    set kind [lindex $row 0]
+    set rail [expr {$kind eq "p" ? "vdd" : "vss"}]
+    set pins {}
+    set joins {}
+    set drops {}
+    set devices {}
+    set previous {}
+    foreach entry [row_xs $row] {
+        lassign $entry item left_x flipped
+        lassign [generate_item $item] def local
+        lassign [dict get $local bbox] bx1 by1 bx2 by2
+        set ox [expr {$left_x - $bx1}]
+        set oy [expr {-$by2}]
+        lappend devices [list [dict get $item name] [dict get $item type] [dict get $item params] $ox $oy]
+        set nets [dict get $item pads]
+        if {$flipped} {set nets [lreverse $nets]}
+        set pads {}
+        foreach pad [dict get $local pads] net $nets {
+            lappend pads [list $net {*}[shift $pad $ox $oy]]
+        }
+
+        # join a pad to the previous device's last pad on the same net
+        set first [lindex $pads 0]
+        if {[llength $previous] && [lindex $previous 0] eq [lindex $first 0] && [lindex $first 0] ne $rail} {
+            lassign $previous net ax1 ay1 ax2 ay2
+            lassign $first net bx1 by1 bx2 by2
+            set y1 [expr {max($ay1, $by1)}]
+            set y2 [expr {min($ay2, $by2)}]
+            if {$y2 - $y1 > 0.4} {
+                lappend joins [list [centre_x [lrange $previous 1 4]] [centre_x [lrange $first 1 4]] [expr {($y1 + $y2) / 2.0}]]
+                set pads [lrange $pads 1 end]
+            }
+        }
+        set previous [lindex $pads end]
+
+        foreach pad $pads {
+            lassign $pad net x1 y1 x2 y2
+            if {$net eq $rail} {
+                lappend drops [list [expr {($x1 + $x2) / 2.0}] $y2]
+            } else {
+                lappend pins [list $net [expr {($x1 + $x2) / 2.0}] pad $y1 $y2]
+            }
+        }
+
+        # gates: a strap over the contacts, and a via below the first
+        set gates {}
+        foreach gate [dict get $local gates] {lappend gates [shift $gate $ox $oy]}
+        lassign [bounds $gates] gx1 gy1 gx2 gy2
+        set first_gate [lindex [lsort -real -index 0 $gates] 0]
+        set gate_x [centre_x $first_gate]
+        set net [dict get $item gate]
+        if {[dict get $item dummy]} {
+            lappend pins [list $net $gate_x tie $gx1 $gy1 $gx2 $gy2 {*}[lrange [lindex $pads 0] 1 4]]
+            if {[dict exists $local ring]} {
+                lappend drops [list [expr {$ox + [centre_x [dict get $local ring]]}] ring [expr {$oy + [lindex [dict get $local ring] 3]}]]
+            }
+            continue
+        }
+        lappend pins [list $net $gate_x gate $gx1 $gy1 $gx2 $gy2]
+        if {[dict exists $local ring]} {
+            lappend drops [list [expr {$ox + [centre_x [dict get $local ring]]}] ring [expr {$oy + [lindex [dict get $local ring] 3]}]]
+        }
+    }
+    dict create kind $kind rail $rail pins $pins joins $joins drops $drops devices $devices
+}
+
+# LINKS AND TRACKS
+# A net on more than one row gets a metal4 link at its own x, near the mean
+# of its pins, clear of the vgate shields. Tracks are then packed by the
+# left-edge rule, each net's track running from its pins to its link.
+
+proc plan_links {plans hints} {
+    global core rows core_ports
+    set spans [dict create]
+    set xs [dict create]
+    set index 0
+    foreach plan $plans {
+        foreach pin [dict get $plan pins] {
+            lassign $pin net x kind
+            if {$kind eq "tie"} continue
+            dict lappend xs $net $x
+            if {![dict exists $spans $net]} {
+                dict set spans $net [list $index $index]
+            } else {
+                lassign [dict get $spans $net] low high
+                dict set spans $net [list [expr {min($low, $index)}] [expr {max($high, $index)}]]
+            }
+        }
+        incr index
+    }
+    set links [dict create]
+    set taken {}
+    set order {}
+    dict for {net span} $spans {
+        lassign $span low high
+        if {$low == $high && ![dict exists $hints $net]} continue
+        lappend order [list $net [expr {$high - $low}]]
+    }
+    foreach entry [lsort -integer -decreasing -index 1 $order] {
+        set net [lindex $entry 0]
+        lassign [dict get $spans $net] low high
+        set xmin 8.0
+        set xmax [expr {$core(width) - 8.0}]
+        set mean [::tcl::mathfunc::round [expr {[::tcl::mathop::+ {*}[dict get $xs $net]] / [llength [dict get $xs $net]]}]]
+        if {[dict exists $hints $net]} {
+            lassign [dict get $hints $net] xmin xmax low_hint
+            set low [expr {min($low, $low_hint)}]
+            set mean [expr {max($xmin, min($xmax, $mean))}]
+        }
+        for {set step 0} {$step < 400} {incr step} {
+            set x [expr {$mean + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $rows(link_pitch)}]
+            if {$x < $xmin || $x > $xmax} continue
+            if {$net ne "vgate" && abs($x - $core(axis)) < 3.0} continue
+            set free 1
+            foreach other $taken {
+                lassign $other ox olow ohigh
+                if {abs($ox - $x) < $rows(link_pitch) - 0.01 && $olow <= $high && $low <= $ohigh} {set free 0; break}
+            }
+            if {$free} break
+        }
+        if {!$free} {error "no link column for $net"}
+        lappend taken [list $x $low $high]
+        dict set links $net $x
+    }
+    return $links
+}
+
+# left-edge packing of a row's track intervals; returns {net {track x1 x2}}
+proc plan_tracks {plan links} {
+    global core_ports
+    set by_net [dict create]
+    foreach pin [dict get $plan pins] {
+        lassign $pin net x kind
+        if {$kind eq "tie"} continue
+        dict lappend by_net $net $x
+    }
+    set intervals {}
+    dict for {net xs} $by_net {
+        if {[llength $xs] < 2 && ![dict exists $links $net] && $net ni $core_ports} continue
+        if {[dict exists $links $net]} {lappend xs [dict get $links $net]}
+        set xs [lsort -real $xs]
+        lappend intervals [list $net [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]]
+    }
+    set ends {}
+    set tracks [dict create]
+    foreach interval [lsort -real -index 1 $intervals] {
+        lassign $interval net x1 x2
+        set chosen -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 1.0 < $x1} {set chosen $t; break}
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $x2
+        } else {
+            lset ends $chosen $x2
+        }
+        dict set tracks $net [list $chosen $x1 $x2]
+    }
+    return $tracks
+}
+
+# lowest point of a row below its device tops, with its tracks
+proc row_depth {plan tracks} {
+    global rows
+    set low 0.0
+    foreach device [dict get $plan devices] {
+        lassign $device name type params ox oy
+        lassign [generate $type $params] def local
+        lassign [dict get $local bbox] x1 y1 x2 y2
+        set low [expr {min($low, $oy + $y1)}]
+    }
+    foreach pin [dict get $plan pins] {
+        if {[lindex $pin 2] eq "gate"} {set low [expr {min($low, [lindex $pin 4] - 0.75)}]}
+    }
+    set count 0
+    dict for {net track} $tracks {set count [expr {max($count, [lindex $track 0] + 1)}]}
+    set low [expr {min($low, -$rows(track_top) - ($count - 1) * $rows(track_pitch) - 0.45)}]
+    return $low
+}
+
+proc row_track_y {top index} {
+    global rows
+    expr {$top - $rows(track_top) - $index * $rows(track_pitch)}
+}
+
+# small vias for tracks: the track itself gives metal3 its area
+proc track_via {kind x y} {
+    switch $kind {
+        via1 {via via1 $x $y}
+        via2 {
+            paint_centred metal2 $x $y 0.40 0.34
+            paint_centred metal3 $x $y 0.36 0.36
+            paint_centred via2 $x $y 0.28 0.28
+        }
+        via3 {
+            paint_centred metal3 $x $y 0.40 0.40
+            paint_centred metal4 $x $y 0.44 0.40
+            paint_centred via3 $x $y 0.32 0.32
+        }
+    }
+}
+
+# ROW DRAWING
+proc draw_row {plan tracks links top} {
+    global core rows
+    set row_kind [dict get $plan kind]
+
+    foreach device [dict get $plan devices] {
+        lassign $device name type params ox oy
+        device $name $type $ox [expr {$top + $oy}] $params
+    }
+
+    # joins, rail drops and ring contacts
+    foreach join [dict get $plan joins] {
+        lassign $join x1 x2 y
+        hwire metal1 [expr {$top + $y}] $x1 $x2 0.23
+    }
+    set y_rail [expr {$top + $rows(rail)}]
+    foreach drop [dict get $plan drops] {
+        if {[lindex $drop 1] eq "ring"} {
+            lassign $drop x - y
+            set y [expr {$top + $y - 0.085}]
+            via mcon $x $y
+            vwire metal1 $x $y $y_rail 0.23
+        } else {
+            lassign $drop x y
+            vwire metal1 $x [expr {$top + $y - 0.2}] $y_rail 0.23
+        }
+    }
+
+    # pins
+    foreach pin [dict get $plan pins] {
+        lassign $pin net x kind
+        if {$kind eq "tie"} {
+            lassign $pin net x kind gx1 gy1 gx2 gy2 px1 py1 px2 py2
+            paint_rect metal1 $gx1 [expr {$top + $gy1 - 0.03}] $gx2 [expr {$top + $gy2 + 0.03}]
+            paint_rect metal1 $px1 [expr {$top + $gy1 - 0.03}] $gx1 [expr {$top + $gy2 + 0.03}]
+            paint_rect metal1 $px1 [expr {$top + $gy1 - 0.03}] $px2 [expr {$top + $py1 + 0.1}]
+            continue
+        }
+        if {![dict exists $tracks $net]} continue
+        set ty [row_track_y $top [lindex [dict get $tracks $net] 0]]
+        if {$kind eq "gate"} {
+            lassign $pin net x kind gx1 gy1 gx2 gy2
+            paint_rect metal1 $gx1 [expr {$top + $gy1 - 0.03}] $gx2 [expr {$top + $gy2 + 0.03}]
+            set vy [expr {$top + $gy1 - 0.3}]
+            vwire metal1 $x $vy [expr {$top + $gy1}] 0.32
+            via via1 $x $vy
+        } else {
+            lassign $pin net x kind y1 y2
+            set vy [expr {max($top + $y1 + 0.25, min($top + $y2 - 0.25, $ty))}]
+            via via1 $x $vy
+        }
+        if {abs($vy - $ty) > 0.01} {vwire metal2 $x $vy $ty 0.2}
+        track_via via2 $x $ty
+    }
+
+    # tracks and their link vias
+    dict for {net track} $tracks {
+        lassign $track index x1 x2
+        set ty [row_track_y $top $index]
+        hwire metal3 $ty $x1 $x2 0.3
+        if {[dict exists $links $net]} {track_via via3 [dict get $links $net] $ty}
+    }
+
+    # rail, taps and well
+    set width $core(width)
+    hwire metal1 $y_rail 0 $width 0.5
+    if {$row_kind eq "n"} {
+        tap_strip psubdiff psubdiffcont 5.0 $y_rail [expr {$width - 5.0}]
+    } elseif {$row_kind eq "p"} {
+        tap_strip nsubdiff nsubdiffcont 5.0 $y_rail [expr {$width - 5.0}]
+    }
+    set bus [expr {$row_kind eq "p" ? $rows(bus_vdd) : $rows(bus_vss)}]
+    foreach x [list $bus [expr {$width - $bus}]] {stack $x $y_rail metal1 metal4}
+}
+
+proc draw_rows {} {
+    global core rows gm_cells edit_cell core_ports
+    set all [triode_array]
+    lappend all {*}[gbias_rows]
+    foreach {cell sink ports} $gm_cells {lappend all {*}[gm_rows $cell $sink $ports]}
+
+    set plans {}
+    foreach row $all {lappend plans [row_plan $row]}
+    set pump_left [expr {$core(axis) - 55.0}]
+    set links [plan_links $plans [dict create \
+        en [list 8.0 [expr {$pump_left - 6.0}] -1] \
+        vgate [list $core(axis) $core(axis) 0]]]
+    dict set links vgate $core(axis)
+
+    # row heights, bottom up
+    set tops {}
+    set y $core(row_start)
+    set track_sets {}
+    foreach plan $plans {
+        set tracks [plan_tracks $plan $links]
+        lappend track_sets $tracks
+        set top [expr {$y - [row_depth $plan $tracks]}]
+        lappend tops $top
+        set y [expr {$top + $rows(rail) + 0.25 + $rows(spacing)}]
+    }
+    set core(top) [expr {$y - $rows(spacing)}]
+
+    load $edit_cell
+    foreach plan $plans tracks $track_sets top $tops {
+        draw_row $plan $tracks $links $top
+        if {[dict get $plan kind] eq "p"} {
+            set low [expr {$top + [row_depth $plan {}]}]
+            paint_rect nwell 0 [expr {$low + 0.1}] $core(width) [expr {$top + $rows(rail) + 0.6}]
+        }
+    }
+
+    # links from their lowest track to their highest
+    set reach [dict create]
+    foreach plan $plans tracks $track_sets top $tops {
+        dict for {net track} $tracks {
+            if {![dict exists $links $net]} continue
+            set ty [row_track_y $top [lindex $track 0]]
+            if {![dict exists $reach $net]} {
+                dict set reach $net [list $ty $ty]
+            } else {
+                lassign [dict get $reach $net] low high
+                dict set reach $net [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
+            }
+        }
+    }
+    dict for {net span} $reach {
+        lassign $span low high
+        if {$high > $low} {vwire metal4 [dict get $links $net] $low $high 0.4}
+    }
+
+    # port labels at the left end of each port's first track
+    foreach plan $plans tracks $track_sets top $tops {
+        dict for {net track} $tracks {
+            if {$net ni $core_ports || [info exists labelled($net)]} continue
+            lassign $track index x1 x2
+            set labelled($net) 1
+            set ty [row_track_y $top $index]
+            box values [grid [expr {$x1 + 0.15}]] [grid $ty] [grid [expr {$x1 + 0.15}]] [grid $ty]
+            label $net c metal3
+        }
+    }
+    list $links $reach $tops
+}
+
+# PUMP NETS
+# core coordinates of a pin of the pump
+proc pump_pin {name} {
+    global core pump_pins
+    lassign $pump_pins($name) x1 y1 x2 y2
+    list [expr {$x1 + $core(pump_x)}] [expr {$y1 + $core(pump_y)}] \
+        [expr {$x2 + $core(pump_x)}] [expr {$y2 + $core(pump_y)}]
+}
+
+proc port_label {name layer x y} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+}
+
+proc draw_pump_nets {links reach tops} {
+    global core rows
+    set width $core(width)
+
+    # supplies: metal4 buses at both edges, fed from the pump's pins on the left
+    foreach net {vss vdd} {
+        set x $rows(bus_$net)
+        lassign [pump_pin $net] px1 py1 px2 py2
+        set y [expr {($py1 + $py2) / 2.0}]
+        hwire metal2 $y $x $px2 0.32
+        stack $x $y metal2 metal4
+        vwire metal4 $x [expr {$y - 0.35}] $core(top) 1.0
+        vwire metal4 [expr {$width - $x}] $core(row_start) $core(top) 1.0
+        port_label $net metal4 $x [expr {$core(top) - 1.0}]
+    }
+
+    # enable up to the tracking bias
+    lassign [pump_pin en] px1 py1 px2 py2
+    set y [expr {($py1 + $py2) / 2.0}]
+    set x [dict get $links en]
+    hwire metal2 $y [expr {$x - 0.2}] $px2 0.32
+    stack $x $y metal2 metal4
+    vwire metal4 $x $y [lindex [dict get $reach en] 1] 0.4
+    port_label en metal2 [expr {$px1 - 1.0}] $y
+
+    # clock and vtune out to the core's edges
+    lassign [pump_pin clk] px1 py1 px2 py2
+    set y [expr {($py1 + $py2) / 2.0}]
+    hwire metal2 $y 0 $px2 0.32
+    port_label clk metal2 0.3 $y
+    lassign [pump_pin vtune] px1 py1 px2 py2
+    set y [expr {($py1 + $py2) / 2.0}]
+    hwire metal2 $y $px1 $width 0.32
+    port_label vtune metal2 [expr {$width - 0.3}] $y
+
+    # vgate rises on the axis between grounded shields
+    lassign [pump_pin vgate] px1 py1 px2 py2
+    set high [lindex [dict get $reach vgate] 1]
+    vwire metal4 $core(axis) [expr {$py2 - 0.5}] $high 0.4
+    port_label vgate metal4 $core(axis) [expr {$py2 + 0.5}]
+    set shield_top [expr {[lindex $tops 1] + $rows(rail) + 0.3}]
+    foreach side {-1 1} {
+        set x [expr {$core(axis) + $side * 1.1}]
+        vwire metal4 $x [expr {$py2 - 0.5}] $shield_top 0.6
+        foreach top [lrange $tops 0 1] {stack $x [expr {$top + $rows(rail)}] metal1 metal4}
+    }
+}
 
 proc draw_core {} {
     global core edit_cell
     draw_pump
     load heilo_pump
     port makeall
-    set x [expr {$core(axis) - [pump_axis]}]
+    set core(pump_x) [expr {$core(axis) - [pump_axis]}]
     set edit_cell heilo_core
     load heilo_core
-    box values [grid $x] [grid $core(pump_y)] [grid $x] [grid $core(pump_y)]
+    box values [grid $core(pump_x)] [grid $core(pump_y)] [grid $core(pump_x)] [grid $core(pump_y)]
     getcell heilo_pump child 0 0
     identify xpump
+    lassign [draw_rows] links reach tops
+    draw_pump_nets $links $reach $tops
+    load heilo_core
+    port makeall
 }
 
-# x of the vgate exit inside the pump, read from its pin
+# x of the vgate exit inside the pump
 proc pump_axis {} {
-    load heilo_pump
-    select clear
-    findlabel vgate
-    lassign [box values] x1 y1 x2 y2
+    global pump_pins
+    lassign $pump_pins(vgate) x1 y1 x2 y2
     expr {($x1 + $x2) / 2.0}
 }
 
@@ -690,11 +1407,12 @@ if {[catch {
     drc style drc(full)
     drc off
     draw_core
-    writeall force heilo_pump heilo_core
+    writeall force
     load heilo_core
     gds write heilo_core.gds
 } message]} {
     puts stderr "heilo_core.tcl: $message"
+    puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt
