@@ -1026,7 +1026,11 @@ proc row_plan {row} {
             }
             continue
         }
-        lappend pins [list $net $gate_x gate $gx1 $gy1 $gx2 $gy2]
+        set clear 1e9
+        foreach pad [dict get $local pads] {
+            set clear [expr {min($clear, abs($ox + [centre_x $pad] - $gate_x))}]
+        }
+        lappend pins [list $net $gate_x gate $gx1 $gy1 $gx2 $gy2 [expr {$clear < 0.5}]]
         if {[dict exists $local ring]} {
             lappend drops [list [expr {$ox + [centre_x [dict get $local ring]]}] ring [expr {$oy + [lindex [dict get $local ring] 3]}]]
         }
@@ -1109,14 +1113,33 @@ proc plan_tracks {plan links} {
         if {[llength $xs] < 2 && ![dict exists $links $net] && $net ni $core_ports} continue
         if {[dict exists $links $net]} {lappend xs [dict get $links $net]}
         set xs [lsort -real $xs]
-        lappend intervals [list $net [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]]
+        set x1 [expr {[lindex $xs 0] - 0.3}]
+        lappend intervals [list $net $x1 [expr {max([lindex $xs end] + 0.3, $x1 + 1.0)}]]
     }
+    # The gate stub of a short device would pass too close to its pads, so
+    # its track lies below the device and the height of its via is left free.
     set ends {}
+    set lowest [dict create]
+    foreach pin [dict get $plan pins] {
+        lassign $pin net x kind gx1 gy1 gx2 gy2 short
+        if {$kind ne "gate" || !$short} continue
+        set index 0
+        while {[row_track_y 0 $index] > $gy1 - 1.2} {
+            if {abs([row_track_y 0 $index] - ($gy1 - 0.3)) < 0.8} {
+                while {[llength $ends] <= $index} {lappend ends -1e9}
+                lset ends $index 1e9
+            }
+            incr index
+        }
+        dict set lowest $net [expr {max($index, [dict exists $lowest $net] ? [dict get $lowest $net] : 0)}]
+    }
     set tracks [dict create]
     foreach interval [lsort -real -index 1 $intervals] {
         lassign $interval net x1 x2
         set chosen -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
+        set first [expr {[dict exists $lowest $net] ? [dict get $lowest $net] : 0}]
+        while {[llength $ends] < $first} {lappend ends -1e9}
+        for {set t $first} {$t < [llength $ends]} {incr t} {
             if {[lindex $ends $t] + 1.0 < $x1} {set chosen $t; break}
         }
         if {$chosen < 0} {
@@ -1146,6 +1169,7 @@ proc row_depth {plan tracks} {
     set count 0
     dict for {net track} $tracks {set count [expr {max($count, [lindex $track 0] + 1)}]}
     set low [expr {min($low, -$rows(track_top) - ($count - 1) * $rows(track_pitch) - 0.45)}]
+    if {[dict get $plan kind] eq "n"} {set low [expr {$low - 1.0}]}
     return $low
 }
 
@@ -1154,12 +1178,17 @@ proc row_track_y {top index} {
     expr {$top - $rows(track_top) - $index * $rows(track_pitch)}
 }
 
-# small vias for tracks: the track itself gives metal3 its area
+# Vias of the row wiring are narrow in x, so that a gate stub fits between
+# the pads of a short device, and the track gives metal3 its area.
 proc track_via {kind x y} {
     switch $kind {
-        via1 {via via1 $x $y}
+        via1 {
+            paint_centred metal1 $x $y 0.32 0.38
+            paint_centred metal2 $x $y 0.32 0.38
+            paint_centred via1 $x $y 0.26 0.26
+        }
         via2 {
-            paint_centred metal2 $x $y 0.40 0.34
+            paint_centred metal2 $x $y 0.34 0.40
             paint_centred metal3 $x $y 0.36 0.36
             paint_centred via2 $x $y 0.28 0.28
         }
@@ -1216,13 +1245,13 @@ proc draw_row {plan tracks links top} {
             paint_rect metal1 $gx1 [expr {$top + $gy1 - 0.03}] $gx2 [expr {$top + $gy2 + 0.03}]
             set vy [expr {$top + $gy1 - 0.3}]
             vwire metal1 $x $vy [expr {$top + $gy1}] 0.32
-            via via1 $x $vy
+            track_via via1 $x $vy
         } else {
             lassign $pin net x kind y1 y2
             set vy [expr {max($top + $y1 + 0.25, min($top + $y2 - 0.25, $ty))}]
-            via via1 $x $vy
+            track_via via1 $x $vy
         }
-        if {abs($vy - $ty) > 0.01} {vwire metal2 $x $vy $ty 0.2}
+        if {abs($vy - $ty) > 0.01} {vwire metal2 $x $vy $ty 0.14}
         track_via via2 $x $ty
     }
 
@@ -1239,6 +1268,12 @@ proc draw_row {plan tracks links top} {
     hwire metal1 $y_rail 0 $width 0.5
     if {$row_kind eq "n"} {
         tap_strip psubdiff psubdiffcont 5.0 $y_rail [expr {$width - 5.0}]
+
+        # a second tap strip under the row keeps tall devices within 15 um of a tap
+        set y_low [expr {$top + [row_depth $plan $tracks] + 0.5}]
+        hwire metal1 $y_low 0 $width 0.5
+        tap_strip psubdiff psubdiffcont 5.0 $y_low [expr {$width - 5.0}]
+        foreach x [list $rows(bus_vss) [expr {$width - $rows(bus_vss)}]] {stack $x $y_low metal1 metal4}
     } elseif {$row_kind eq "p"} {
         tap_strip nsubdiff nsubdiffcont 5.0 $y_rail [expr {$width - 5.0}]
     }
@@ -1274,11 +1309,16 @@ proc draw_rows {} {
     set core(top) [expr {$y - $rows(spacing)}]
 
     load $edit_cell
+    set well_top -1
     foreach plan $plans tracks $track_sets top $tops {
         draw_row $plan $tracks $links $top
         if {[dict get $plan kind] eq "p"} {
-            set low [expr {$top + [row_depth $plan {}]}]
-            paint_rect nwell 0 [expr {$low + 0.1}] $core(width) [expr {$top + $rows(rail) + 0.6}]
+            set low [expr {$top + [row_depth $plan {}] + 0.1}]
+            if {$well_top > $low - 2.0} {set low $well_top}
+            set well_top [expr {$top + $rows(rail) + 0.6}]
+            paint_rect nwell 0 $low $core(width) $well_top
+        } else {
+            set well_top -1
         }
     }
 
