@@ -24,7 +24,7 @@ netlist:
 	tclsh tcl/netlist.tcl
 
 # SIGN-OFF
-test: netlist
+test: netlist layout
 	tclsh tests/all.tcl
 	@if [ -z "$(CONFIGS)" ]; then echo "make: no configuration in signoff/"; exit 1; fi; \
 	failed=0; \
@@ -51,8 +51,9 @@ layout:
 		|| { tail -20 magic.log; exit 1; }
 	test -s build/layout/heilo_core.gds
 
+# The picture is committed with the datasheet, made from the layout of the same commit.
 layout-png: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/heilo_core.gds build/layout/heilo_core.png
+	$(PYTHON_EXE) layout/picture.py build/layout/heilo_core.gds doc/heilo_core.png
 
 clean:
 	rm -rf build
