@@ -1,3 +1,69 @@
+# DEVICE SIZES
+# W is a segment's width summed over its fingers, L its length, and a chain
+# is a series stack of equal segments. The cells' X sinks scale with sink.
+#   key   type  W       L     segments  fingers
+set gm_sizes {
+    MB0   n     8       8     5         1
+    MB1   n     8       8     5         1
+    MB2   n     24      8     5         3
+    MP0   p     3       8     6         1
+    MPC   p     3       8     2         1
+    MF    n     8       6     2         1
+    MS    n     8*sink  8     5         2
+    MI    p     3       8     6         1
+    MK    p     8       7     3         1
+    MKC   p     16      2     1         2
+    MO    p     8       7     3         1
+    MC    p     16      2     1         2
+    MT    t     1.25    7.25  8         1
+}
+set gbias_sizes {
+    MB0   n     40      8     2         4
+    MB1   n     8       8     2         1
+    MBC   n     8       8     2         1
+    MSA   n     8       8     2         1
+    MSB   n     40      8     2         4
+    MFA   n     24      6     2         2
+    MFB   n     3       6     2         1
+    MP0   p     1       8     2         1
+    MPA   p     1       8     2         1
+    MPB   p     1       8     2         1
+    MPC   p     1       8     1         1
+    MKA   p     4       8     4         1
+    MKB   p     4       8     2         1
+    MKC   p     6       1     1         1
+    ME    p     1       0.5   1         1
+    MO    p     4       8     4         1
+    MC    p     6       1     1         1
+    MT    t     1.25    7.25  8         1
+}
+
+# cell, sink, and the nets on ip in o1p o1n o2p o2n ib
+set gm_cells {
+    gmin  2.5 {vtp vtn v1p v1n v1p v1n ib_gm1}
+    gmfwd 4   {v1p v1n voutp voutn v1n v1p ib_gm2}
+    gmfb  4   {voutp voutn v1n v1p vdd vdd ib_gm3}
+}
+
+# The clock generator's logic devices are W at L = 0.15, the 5 V switches
+# W and L, the MIM caps the side of their square, and the ramp resistors W,
+# L and their count in each chain, which must be even.
+set pump_sizes {
+    mp2 0.84  mn2 0.84  mp1 0.84  mn1 0.84  mp3 0.84  mn3 0.42
+    mp13 0.84  mn13 0.84  mp12 0.84  mn12 0.84  mp11 0.84  mn11 0.84
+    mp14 0.84  mn14 0.42  mp15 2  mn15 1  mp16 0.84  mn16 0.42
+    mp17 0.84  mn17 0.42  mp18 0.84  mn18 0.42  mp19 0.84  mn19 0.42
+    mp23 0.84  mn23 0.84  mp22 0.84  mn22 0.84  mp21 0.84  mn21 0.84
+    mp24 0.84  mn24 0.42  mp25 2  mn25 1  mp26 0.84  mn26 0.42
+    mp27 0.84  mn27 0.42  mp28 0.84  mn28 0.42  mp29 0.84  mn29 0.42
+    mpa 2  mna 1  mpb 2  mnb 1  mpe 0.84  mne 0.42
+    mka 0.42  mkb 0.42
+    mkta {0.42 1}  mnsa {1 0.5}  mko {0.42 1}  mnsb {1 0.5}  mktb {0.42 1}
+    mpsa {1 0.5}  mpsb {1 0.5}
+    c1 22.4  c2 22.4  cfa 22.4  cfb 22.4  ch1 30  ch2 30
+    ramp {0.35 5.7 6}
+}
+
 # GEOMETRY HELPERS
 # Lengths are in um and snap to the 5 nm grid.
 
@@ -211,26 +277,26 @@ proc gate_contact {x y} {
     return $contact
 }
 
-# Draw a row at x0 y0. Each column is {p_name p_w n_name n_w p_gate n_gate
-# p_left p_right n_left n_right}, a missing device given as "-". A pad names
+# Draw a row at x0 y0. Each column is {p_name n_name p_gate n_gate p_left
+# p_right n_left n_right}, a missing device given as "-". A pad names
 # its net: vdd or vss for a rail, a track's net, or a net joined inside the n
 # row. Returns the x of every via on each track, keyed by net.
 proc logic_row {x0 y0 columns tracks} {
-    global row
+    global row pump_sizes
     set yn $y0
     set yp [expr {$y0 + $row(p_axis)}]
     set pins [dict create]
     set joins [dict create]
     set index 0
     foreach column $columns {
-        lassign $column p_name p_w n_name n_w p_gate n_gate p_left p_right n_left n_right
+        lassign $column p_name n_name p_gate n_gate p_left p_right n_left n_right
         set x [expr {$x0 + $row(pitch) / 2.0 + $index * $row(pitch)}]
         incr index
 
         # p device and its gate
         if {$p_name ne "-"} {
             set p [device $p_name sky130_fd_pr__pfet_01v8 $x $yp \
-                "w $p_w l 0.15 nf 1 guard 0 topc 0 botc 0"]
+                "w [dict get $pump_sizes $p_name] l 0.15 nf 1 guard 0 topc 0 botc 0"]
             lassign [dict get $p channel] cx1 cy1 cx2 cy2
             set ty [track_y $y0 [dict get $tracks $p_gate]]
             paint_rect poly $cx1 $ty $cx2 $cy1
@@ -252,7 +318,7 @@ proc logic_row {x0 y0 columns tracks} {
         # n device and its gate
         if {$n_name ne "-"} {
             set n [device $n_name sky130_fd_pr__nfet_01v8 $x $yn \
-                "w $n_w l 0.15 nf 1 guard 0 topc 0 botc 0"]
+                "w [dict get $pump_sizes $n_name] l 0.15 nf 1 guard 0 topc 0 botc 0"]
             lassign [dict get $n channel] cx1 cy1 cx2 cy2
             set ty [track_y $y0 [dict get $tracks $n_gate]]
             paint_rect poly $cx1 $cy2 $cx2 $ty
@@ -310,32 +376,32 @@ proc track {y xs} {
 # One row, left to right: input gate, phase 1 and phase 2 of the non-overlap
 # generator, then the doubler's plate drivers and park switches.
 set pump_columns {
-    {mp2 0.84 mn2 0.84 en en vdd clk_inv vss gate_stack}
-    {mp1 0.84 mn1 0.84 clk clk vdd clk_inv gate_stack clk_inv}
-    {mp3 0.84 mn3 0.42 clk_inv clk_inv vdd clk_buf vss clk_buf}
-    {mp13 0.84 mn13 0.84 done2 done2 vdd phase1_n vss stack1_b}
-    {mp12 0.84 mn12 0.84 en en vdd phase1_n stack1_b stack1_a}
-    {mp11 0.84 mn11 0.84 clk_buf clk_buf vdd phase1_n stack1_a phase1_n}
-    {mp14 0.84 mn14 0.42 phase1_n phase1_n vdd phase1 vss phase1}
-    {mp15 2 mn15 1 phase1 phase1 vdd ramp1_drive vss ramp1_drive}
-    {mp16 0.84 mn16 0.42 ramp1 ramp1 vdd ramp1_b vss ramp1_b}
-    {mp17 0.84 mn17 0.42 ramp1_b ramp1_b vdd done1 vss done1}
-    {mp18 0.84 mn18 0.42 phase1 phase1 vdd ph1b vss ph1b}
-    {mp19 0.84 mn19 0.42 ph1b ph1b vdd ph1 vss ph1}
-    {mp23 0.84 mn23 0.84 done1 done1 vdd phase2_n vss stack2_b}
-    {mp22 0.84 mn22 0.84 en en vdd phase2_n stack2_b stack2_a}
-    {mp21 0.84 mn21 0.84 clk_inv clk_inv vdd phase2_n stack2_a phase2_n}
-    {mp24 0.84 mn24 0.42 phase2_n phase2_n vdd phase2 vss phase2}
-    {mp25 2 mn25 1 phase2 phase2 vdd ramp2_drive vss ramp2_drive}
-    {mp26 0.84 mn26 0.42 ramp2 ramp2 vdd ramp2_b vss ramp2_b}
-    {mp27 0.84 mn27 0.42 ramp2_b ramp2_b vdd done2 vss done2}
-    {mp28 0.84 mn28 0.42 phase2 phase2 vdd ph2b vss ph2b}
-    {mp29 0.84 mn29 0.42 ph2b ph2b vdd ph2 vss ph2}
-    {mpa 2 mna 1 ph1b ph2 vdd plate_a vss plate_a}
-    {mpb 2 mnb 1 ph2b ph1 vdd plate_b vss plate_b}
-    {mpe 0.84 mne 0.42 en en vdd en_b vss en_b}
-    {- - mka 0.42 - en_b - - vss plate_a}
-    {- - mkb 0.42 - en_b - - vss plate_b}
+    {mp2 mn2 en en vdd clk_inv vss gate_stack}
+    {mp1 mn1 clk clk vdd clk_inv gate_stack clk_inv}
+    {mp3 mn3 clk_inv clk_inv vdd clk_buf vss clk_buf}
+    {mp13 mn13 done2 done2 vdd phase1_n vss stack1_b}
+    {mp12 mn12 en en vdd phase1_n stack1_b stack1_a}
+    {mp11 mn11 clk_buf clk_buf vdd phase1_n stack1_a phase1_n}
+    {mp14 mn14 phase1_n phase1_n vdd phase1 vss phase1}
+    {mp15 mn15 phase1 phase1 vdd ramp1_drive vss ramp1_drive}
+    {mp16 mn16 ramp1 ramp1 vdd ramp1_b vss ramp1_b}
+    {mp17 mn17 ramp1_b ramp1_b vdd done1 vss done1}
+    {mp18 mn18 phase1 phase1 vdd ph1b vss ph1b}
+    {mp19 mn19 ph1b ph1b vdd ph1 vss ph1}
+    {mp23 mn23 done1 done1 vdd phase2_n vss stack2_b}
+    {mp22 mn22 en en vdd phase2_n stack2_b stack2_a}
+    {mp21 mn21 clk_inv clk_inv vdd phase2_n stack2_a phase2_n}
+    {mp24 mn24 phase2_n phase2_n vdd phase2 vss phase2}
+    {mp25 mn25 phase2 phase2 vdd ramp2_drive vss ramp2_drive}
+    {mp26 mn26 ramp2 ramp2 vdd ramp2_b vss ramp2_b}
+    {mp27 mn27 ramp2_b ramp2_b vdd done2 vss done2}
+    {mp28 mn28 phase2 phase2 vdd ph2b vss ph2b}
+    {mp29 mn29 ph2b ph2b vdd ph2 vss ph2}
+    {mpa mna ph1b ph2 vdd plate_a vss plate_a}
+    {mpb mnb ph2b ph1 vdd plate_b vss plate_b}
+    {mpe mne en en vdd en_b vss en_b}
+    {- mka - en_b - - vss plate_a}
+    {- mkb - en_b - - vss plate_b}
 }
 
 # Nets that share a track never overlap along it. A split gate needs its p
@@ -403,17 +469,17 @@ proc bottom_plate {cap x y y_run} {
 }
 
 proc draw_pump {} {
-    global edit_cell pump_columns pump_tracks row
+    global edit_cell pump_columns pump_tracks row pump_sizes
     set edit_cell heilo_pump
     load heilo_pump
     set y0 26.0
 
     # CAPACITOR BAND
     # C1 and C2 share their grounded bottom plate, the flying caps stand apart
-    set c1 [mim c1 22.4 0 0]
-    set c2 [mim c2 22.4 [lindex [dict get $c1 plate] 2] 0]
-    set cfa [mim cfa 22.4 [expr {[lindex [dict get $c2 plate] 2] + 1.5}] 0]
-    set cfb [mim cfb 22.4 [expr {[lindex [dict get $cfa plate] 2] + 1.5}] 0]
+    set c1 [mim c1 [dict get $pump_sizes c1] 0 0]
+    set c2 [mim c2 [dict get $pump_sizes c2] [lindex [dict get $c1 plate] 2] 0]
+    set cfa [mim cfa [dict get $pump_sizes cfa] [expr {[lindex [dict get $c2 plate] 2] + 1.5}] 0]
+    set cfb [mim cfb [dict get $pump_sizes cfb] [expr {[lindex [dict get $cfa plate] 2] + 1.5}] 0]
     set band_top [lindex [dict get $c1 plate] 3]
 
     # LOGIC ROW
@@ -425,19 +491,20 @@ proc draw_pump {} {
     # Six segments a chain, joined top and bottom in turn, so that both ends
     # of a chain are at the bottom next to the tracks and the cap below.
     set ramp_ends {}
+    lassign [dict get $pump_sizes ramp] ramp_w ramp_l ramp_segments
     foreach chain {1 2} x_first {1.0 8.0} {
         set ends {}
-        for {set segment 1} {$segment <= 6} {incr segment} {
+        for {set segment 1} {$segment <= $ramp_segments} {incr segment} {
             set x [expr {$x_first + ($segment - 1) * 1.0}]
             set r [device r$chain$segment sky130_fd_pr__res_high_po_0p35 $x [expr {$y0 + 3.72}] \
-                "w 0.35 l 5.7 m 1 nx 1 guard 0"]
+                "w $ramp_w l $ramp_l m 1 nx 1 guard 0"]
             if {$segment > 1} {
                 set end [expr {$segment % 2 == 0 ? "top" : "bottom"}]
                 set a [dict get $previous $end]
                 set b [dict get $r $end]
                 hwire metal1 [centre_y $a] [lindex $a 0] [lindex $b 2] 0.25
             }
-            if {$segment == 1 || $segment == 6} {lappend ends [dict get $r bottom]}
+            if {$segment == 1 || $segment == $ramp_segments} {lappend ends [dict get $r bottom]}
             set previous $r
         }
         lappend ramp_ends {*}$ends
@@ -492,7 +559,8 @@ proc draw_pump {} {
     set y_n5 [expr {$y0 + 3.5}]
     set nparams "nf 1 guard 1 topc 1 botc 0"
     set five [dict create]
-    foreach {name x w l} {mkta 60.0 0.42 1 mnsa 64.5 1 0.5 mko 69.0 0.42 1 mnsb 73.5 1 0.5 mktb 78.0 0.42 1} {
+    foreach {name x} {mkta 60.0 mnsa 64.5 mko 69.0 mnsb 73.5 mktb 78.0} {
+        lassign [dict get $pump_sizes $name] w l
         dict set five $name [device $name sky130_fd_pr__nfet_g5v0d10v5 $x $y_n5 "w $w l $l $nparams"]
     }
     set ring_bottom [lindex [dict get $five mnsa ring] 1]
@@ -540,8 +608,10 @@ proc draw_pump {} {
         dict set upper $net [expr {$ring_top + 0.6 + $index * 0.55}]
     }
     set y_p5 [expr {[dict get $upper top_b] + 3.0}]
-    dict set five mpsa [device mpsa sky130_fd_pr__pfet_g5v0d10v5 64.5 $y_p5 "w 1 l 0.5 $p_params"]
-    dict set five mpsb [device mpsb sky130_fd_pr__pfet_g5v0d10v5 73.5 $y_p5 "w 1 l 0.5 $p_params"]
+    lassign [dict get $pump_sizes mpsa] w l
+    dict set five mpsa [device mpsa sky130_fd_pr__pfet_g5v0d10v5 64.5 $y_p5 "w $w l $l $p_params"]
+    lassign [dict get $pump_sizes mpsb] w l
+    dict set five mpsb [device mpsb sky130_fd_pr__pfet_g5v0d10v5 73.5 $y_p5 "w $w l $l $p_params"]
     set upper_pins [dict create]
     foreach {name net} {mkta en_b mnsa top_b mko en_b mnsb top_a mktb en_b} {
         set gate [lindex [dict get $five $name gates] end]
@@ -607,8 +677,8 @@ proc draw_pump {} {
     # HOLD CAPS
     set x_ring_right [expr {[lindex [dict get $cfb plate] 2] + 1.5}]
     set band2 [expr {[dict get $top top_b] + 1.5}]
-    set ch2 [mim ch2 30 50.0 $band2]
-    set ch1 [mim ch1 30 [expr {50.0 - ([lindex [dict get $ch2 plate] 2] - 50.0)}] $band2]
+    set ch2 [mim ch2 [dict get $pump_sizes ch2] 50.0 $band2]
+    set ch1 [mim ch1 [dict get $pump_sizes ch1] [expr {50.0 - ([lindex [dict get $ch2 plate] 2] - 50.0)}] $band2]
     set band2_top [lindex [dict get $ch2 plate] 3]
     lassign [dict get $ch2 top] tx1 ty1 tx2 ty2
     vwire metal4 $x_vout [dict get $lower vout] [expr {$ty1 + 1.0}] 0.6
@@ -673,53 +743,6 @@ set core(width) 280.0
 set core(axis) 140.0
 set core(pump_y) 2.5
 set core(row_start) 81.0
-
-# DEVICE SIZES
-# W is a segment's width summed over its fingers, L its length, and a chain
-# is a series stack of equal segments. The cells' X sinks scale with sink.
-#   key   type  W       L     segments  fingers
-set gm_sizes {
-    MB0   n     8       8     5         1
-    MB1   n     8       8     5         1
-    MB2   n     24      8     5         3
-    MP0   p     3       8     6         1
-    MPC   p     3       8     2         1
-    MF    n     8       6     2         1
-    MS    n     8*sink  8     5         2
-    MI    p     3       8     6         1
-    MK    p     8       7     3         1
-    MKC   p     16      2     1         2
-    MO    p     8       7     3         1
-    MC    p     16      2     1         2
-    MT    t     1.25    7.25  8         1
-}
-set gbias_sizes {
-    MB0   n     40      8     2         4
-    MB1   n     8       8     2         1
-    MBC   n     8       8     2         1
-    MSA   n     8       8     2         1
-    MSB   n     40      8     2         4
-    MFA   n     24      6     2         2
-    MFB   n     3       6     2         1
-    MP0   p     1       8     2         1
-    MPA   p     1       8     2         1
-    MPB   p     1       8     2         1
-    MPC   p     1       8     1         1
-    MKA   p     4       8     4         1
-    MKB   p     4       8     2         1
-    MKC   p     6       1     1         1
-    ME    p     1       0.5   1         1
-    MO    p     4       8     4         1
-    MC    p     6       1     1         1
-    MT    t     1.25    7.25  8         1
-}
-
-# cell, sink, and the nets on ip in o1p o1n o2p o2n ib
-set gm_cells {
-    gmin  2.5 {vtp vtn v1p v1n v1p v1n ib_gm1}
-    gmfwd 4   {v1p v1n voutp voutn v1n v1p ib_gm2}
-    gmfb  4   {voutp voutn v1n v1p vdd vdd ib_gm3}
-}
 
 set core_ports {vdd vss en clk vtune vgate vtp vtn v1p v1n voutp voutn vcm ib ib_cmfb1 ib_cmfb2}
 
