@@ -739,8 +739,7 @@ proc draw_pump {} {
 # axis. Above it come the triode array, the tracking bias and the three
 # transconductors in rows, each row mirrored about the axis with the p
 # halves on the left and the n halves on the right.
-set core(width) 280.0
-set core(axis) 140.0
+set core(width) 280.0            ;# least width, grown by fit_width
 set core(pump_y) 2.5
 set core(row_start) 81.0
 
@@ -1274,7 +1273,12 @@ proc draw_row {plan tracks links top} {
             set vy [expr {max($top + $y1 + 0.25, min($top + $y2 - 0.25, $ty))}]
             track_via via1 $x $vy
         }
-        if {abs($vy - $ty) > 0.01} {vwire metal2 $x $vy $ty 0.14}
+        # a short stub is drawn as wide as its vias, so that it leaves no notch
+        if {abs($vy - $ty) > 0.8} {
+            vwire metal2 $x $vy $ty 0.14
+        } elseif {abs($vy - $ty) > 0.01} {
+            vwire metal2 $x $vy $ty 0.32
+        }
         track_via via2 $x $ty
     }
 
@@ -1282,7 +1286,7 @@ proc draw_row {plan tracks links top} {
     dict for {net track} $tracks {
         lassign $track index x1 x2
         set ty [row_track_y $top $index]
-        hwire metal3 $ty $x1 $x2 0.3
+        hwire metal3 $ty $x1 $x2 0.4
         if {[dict exists $links $net]} {track_via via3 [dict get $links $net] $ty}
     }
 
@@ -1304,15 +1308,36 @@ proc draw_row {plan tracks links top} {
     foreach x [list $bus [expr {$width - $bus}]] {stack $x $y_rail metal1 metal4}
 }
 
-proc draw_rows {} {
-    global core rows gm_cells edit_cell core_ports
+proc core_rows {} {
+    global gm_cells
     set all [triode_array]
     lappend all {*}[gbias_rows]
     foreach {cell sink ports} $gm_cells {lappend all {*}[gm_rows $cell $sink $ports]}
+    return $all
+}
 
+# Widen the core about its axis where the widest row needs it, keeping the
+# buses and tap strips clear at both edges.
+proc fit_width {all} {
+    global core rows
+    set half [expr {$core(width) / 2.0}]
+    set core(axis) $half
+    foreach row $all {
+        foreach entry [row_xs $row] {
+            lassign $entry item left_x
+            set right_x [expr {$left_x + [item_width $item]}]
+            set half [expr {max($half, $core(axis) - $left_x + 9.0, $right_x - $core(axis) + 9.0)}]
+        }
+    }
+    set core(axis) [expr {ceil($half)}]
+    set core(width) [expr {2.0 * $core(axis)}]
+}
+
+proc draw_rows {all} {
+    global core rows edit_cell core_ports
     set plans {}
     foreach row $all {lappend plans [row_plan $row]}
-    set pump_left [expr {$core(axis) - 55.0}]
+    set pump_left [lindex [pump_pin en] 0]
     set links [plan_links $plans [dict create \
         en [list 8.0 [expr {$pump_left - 6.0}] -1] \
         vgate [list $core(axis) $core(axis) 0]]]
@@ -1361,7 +1386,7 @@ proc draw_rows {} {
     }
     dict for {net span} $reach {
         lassign $span low high
-        if {$high > $low} {vwire metal4 [dict get $links $net] $low $high 0.4}
+        if {$high > $low} {vwire metal4 [dict get $links $net] $low $high 0.44}
     }
 
     # port labels at the left end of each port's first track
@@ -1414,7 +1439,7 @@ proc draw_pump_nets {links reach tops} {
     set x [dict get $links en]
     hwire metal2 $y [expr {$x - 0.2}] $px2 0.32
     stack $x $y metal2 metal4
-    vwire metal4 $x $y [lindex [dict get $reach en] 1] 0.4
+    vwire metal4 $x $y [lindex [dict get $reach en] 1] 0.44
     port_label en metal2 [expr {$px1 - 1.0}] $y
 
     # clock and vtune out to the core's edges
@@ -1430,7 +1455,7 @@ proc draw_pump_nets {links reach tops} {
     # vgate rises on the axis between grounded shields
     lassign [pump_pin vgate] px1 py1 px2 py2
     set high [lindex [dict get $reach vgate] 1]
-    vwire metal4 $core(axis) [expr {$py2 - 0.5}] $high 0.4
+    vwire metal4 $core(axis) [expr {$py2 - 0.5}] $high 0.44
     port_label vgate metal4 $core(axis) [expr {$py2 + 0.5}]
     set shield_top [expr {[lindex $tops 1] + $rows(rail) + 0.3}]
     foreach side {-1 1} {
@@ -1445,13 +1470,15 @@ proc draw_core {} {
     draw_pump
     load heilo_pump
     port makeall
-    set core(pump_x) [expr {$core(axis) - [pump_axis]}]
     set edit_cell heilo_core
     load heilo_core
+    set all [core_rows]
+    fit_width $all
+    set core(pump_x) [expr {$core(axis) - [pump_axis]}]
     box values [grid $core(pump_x)] [grid $core(pump_y)] [grid $core(pump_x)] [grid $core(pump_y)]
     getcell heilo_pump child 0 0
     identify xpump
-    lassign [draw_rows] links reach tops
+    lassign [draw_rows $all] links reach tops
     draw_pump_nets $links $reach $tops
     load heilo_core
     port makeall
