@@ -945,17 +945,17 @@ proc item_width {item} {
 }
 
 proc generate_item {item} {
-    generate [string range [dict get $item type] 0 end] [dict get $item params]
+    generate [dict get $item type] [dict get $item params]
 }
 
-# place a row's items along x; returns {item origin_x flipped} in left-to-right order
+# place a row's items along x; returns {item left_x flipped} in left-to-right order
 proc row_xs {row} {
     global core rows
     lassign $row kind left centre right
     set placed {}
     set total 0.0
     foreach item $centre {set total [expr {$total + [item_width $item] + $rows(gap)}]}
-    set half_gap [expr {$kind eq "t" ? 2.6 : $rows(gap)}]
+    set half_gap [expr {$kind eq "t" ? 2.6 : $rows(gap)}]    ;# the triode rows leave room for vgate and its shields
     if {[llength $centre]} {
         set total [expr {$total - $rows(gap)}]
         set x [expr {$core(axis) - $total / 2.0}]
@@ -1155,9 +1155,18 @@ proc plan_tracks {plan links} {
         }
         dict set lowest $net [expr {max($index, [dict exists $lowest $net] ? [dict get $lowest $net] : 0)}]
     }
+    # In a triode row vgate takes the second track, between two grounded ones.
     set tracks [dict create]
+    if {[dict get $plan kind] eq "t"} {
+        set ends {1e9 1e9 1e9}
+        foreach interval $intervals {
+            lassign $interval net x1 x2
+            if {$net eq "vgate"} {dict set tracks vgate [list 1 $x1 $x2]}
+        }
+    }
     foreach interval [lsort -real -index 1 $intervals] {
         lassign $interval net x1 x2
+        if {[dict exists $tracks $net]} continue
         set chosen -1
         set first [expr {[dict exists $lowest $net] ? [dict get $lowest $net] : 0}]
         while {[llength $ends] < $first} {lappend ends -1e9}
@@ -1288,6 +1297,16 @@ proc draw_row {plan tracks links top} {
         set ty [row_track_y $top $index]
         hwire metal3 $ty $x1 $x2 0.4
         if {[dict exists $links $net]} {track_via via3 [dict get $links $net] $ty}
+    }
+
+    # vgate shields, grounded through the metal4 shields beside the axis
+    if {$row_kind eq "t"} {
+        lassign [dict get $tracks vgate] index x1 x2
+        foreach index {0 2} {
+            set ty [row_track_y $top $index]
+            hwire metal3 $ty $x1 $x2 0.4
+            foreach side {-1 1} {track_via via3 [expr {$core(axis) + $side * 1.1}] $ty}
+        }
     }
 
     # rail, taps and well
