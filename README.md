@@ -75,6 +75,28 @@ Full-scale signals are handled up to the 6 kHz setting. Above it the cells' gm o
 
 The rows that are unmet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
+## Layout
+
+The core is drawn as one cell, heilo_core, by layout/heilo_core.tcl, which places the kit's generated devices in Magic and draws its own wires. Every device size of the core is in the tables at the top of the script, so a change of width, finger count or segment count is one edit, and the core widens to its widest row.
+
+![heilo_core](doc/heilo_core.png)
+
+- The clock generator and doubler sit at the bottom in their own tap ring. vgate leaves them upward on the core's axis between grounded metal4 shields.
+- Two rows above them hold the 32 triode segments of the three cells and of the bias replica (A to D), as ABCDDCBA and DCBAABCD from the axis outward on both sides, with a dummy at each end. Every chain has its centroid on the axis, and each row's vgate track runs between two grounded tracks.
+- The tracking bias takes the next three rows. Each cell then takes four: followers and X sinks, bias sinks, follower sources, and the flipped-follower and output mirrors. A cell's p half is on the left, its n half mirrored on the right, and its shared bias devices sit on the axis.
+- Nets are joined on metal3 tracks over each row and metal4 links between the rows. The supplies run on metal1 rails over tap strips between the rows and on metal4 buses at both edges.
+
+signoff/core.toml checks the drawn core alone against spice/heilo_core.spice and the leaf netlists of heilo_gm, heilo_gbias, heilo_clkgen and heilo_doubler. Its row g_ratio is the G of gm_fb against that of gm_fwd in the extracted core, with the clock held and vgate at 1.5 VDD, over 30 mismatch samples at tt. Q follows the square root of that ratio. The figures below are from `signoff run signoff/core.toml -j 2` on commit 9f42268, which ended in SIGNOFF PASS. In that run build/netlist held the redesigned heilo_gm and heilo_gbias netlists, whose schematics are not yet in cells/ at that commit, so a clean clone of it fails lvs until they are.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout and Magic full rules | no violation |
+| LVS, netgen | 382 devices and 16 ports match |
+| pex | 6059 fF of wiring capacitance |
+| Size | 280 x 280 um (78,365 um2) |
+| g_ratio, within 2% | -0.78 to 0.50% over 30 samples |
+| Fault layout_segment (one triode segment of gm_fb drawn 6.5 um long) | caught by lvs |
+
 ## Use
 
 ```
@@ -82,6 +104,8 @@ make        # netlist every leaf schematic and print the typical results table
 make test   # the measurement code's tests, then signoff run on each configuration in signoff/
 make sim BENCH=range CORNER=tt
 make budget # each device's share of the offset and the noise at tt, into doc/budget.md
+make layout # draw the core into build/layout/heilo_core.gds
+make layout-png # and its picture, doc/heilo_core.png
 ```
 
 Each leaf cell is an xschem schematic, cells/NAME/NAME.sch with its symbol, and is edited in xschem. `make netlist` writes build/netlist/NAME.spice from it and fails on any non-zero xschem exit, a missing netlist or a missing symbol. The levels above them are SPICE in spice/. The benches are in benches/, and the measurement code they share is in tcl/.
