@@ -1041,11 +1041,12 @@ proc row_plan {row} {
         set first_gate [lindex [lsort -real -index 0 $gates] 0]
         set gate_x [centre_x $first_gate]
         set net [dict get $item gate]
+        if {[dict exists $local ring]} {
+            set ring [shift [dict get $local ring] $ox $oy]
+            lappend drops [list [centre_x $ring] ring [lindex $ring 3]]
+        }
         if {[dict get $item dummy]} {
             lappend pins [list $net $gate_x tie $gx1 $gy1 $gx2 $gy2 {*}[lrange [lindex $pads 0] 1 4]]
-            if {[dict exists $local ring]} {
-                lappend drops [list [expr {$ox + [centre_x [dict get $local ring]]}] ring [expr {$oy + [lindex [dict get $local ring] 3]}]]
-            }
             continue
         }
         set clear 1e9
@@ -1053,9 +1054,6 @@ proc row_plan {row} {
             set clear [expr {min($clear, abs($ox + [centre_x $pad] - $gate_x))}]
         }
         lappend pins [list $net $gate_x gate $gx1 $gy1 $gx2 $gy2 [expr {$clear < 0.5}]]
-        if {[dict exists $local ring]} {
-            lappend drops [list [expr {$ox + [centre_x [dict get $local ring]]}] ring [expr {$oy + [lindex [dict get $local ring] 3]}]]
-        }
     }
     dict create kind $kind rail $rail pins $pins joins $joins drops $drops devices $devices
 }
@@ -1309,7 +1307,7 @@ proc draw_row {plan tracks links top} {
         }
     }
 
-    # rail, taps and well
+    # rail and taps
     set width $core(width)
     hwire metal1 $y_rail 0 $width 0.5
     if {$row_kind eq "n"} {
