@@ -3,39 +3,40 @@
 # is a series stack of equal segments. The cells' X sinks scale with sink.
 #   key   type  W       L     segments  fingers
 set gm_sizes {
-    MB0   n     8       8     5         1
-    MB1   n     8       8     5         1
-    MB2   n     24      8     5         3
+    MB0   n     4       8     2         2
+    MB1   n     4       8     2         2
+    MB2   n     12      8     2         6
     MP0   p     3       8     6         1
     MPC   p     3       8     2         1
-    MF    n     8       6     2         1
-    MS    n     8*sink  8     5         2
+    MF    n     10      6     2         1
+    MS    n     4*sink  8     2         2
     MI    p     3       8     6         1
     MK    p     8       7     3         1
     MKC   p     16      2     1         2
     MO    p     8       7     3         1
     MC    p     16      2     1         2
-    MT    t     1.25    7.25  8         1
+    MT    t     1.7     7.25  8         1
 }
 set gbias_sizes {
     MB0   n     40      8     2         4
     MB1   n     8       8     2         1
     MBC   n     8       8     2         1
     MSA   n     8       8     2         1
-    MSB   n     40      8     2         4
+    MSF   n     1       8     2         1
+    MSB   n     20      8     2         2
     MFA   n     24      6     2         2
     MFB   n     3       6     2         1
     MP0   p     1       8     2         1
     MPA   p     1       8     2         1
     MPB   p     1       8     2         1
-    MPC   p     1       8     1         1
+    MPC   p     1       8     3         1
     MKA   p     4       8     4         1
     MKB   p     4       8     2         1
     MKC   p     6       1     1         1
     ME    p     1       0.5   1         1
     MO    p     4       8     4         1
     MC    p     6       1     1         1
-    MT    t     1.25    7.25  8         1
+    MT    t     1.7     7.25  8         1
 }
 
 # cell, sink, and the nets on ip in o1p o1n o2p o2n ib
@@ -853,6 +854,7 @@ proc gbias_rows {} {
     lappend rows [list n {} [concat \
         [chain $t mfa $gbias_sizes MFA $s gbias_ga vcm gbias_a] \
         [chain $t msa $gbias_sizes MSA $s gbias_a ib vss] \
+        [chain $t msf $gbias_sizes MSF $s gbias_a ib vss] \
         [chain $t mb1 $gbias_sizes MB1 $s gbias_pbias ib vss] \
         [chain $t mb0 $gbias_sizes MB0 $s ib ib vss] \
         [chain $t msb $gbias_sizes MSB $s gbias_b ib vss] \
