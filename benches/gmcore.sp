@@ -4,7 +4,7 @@ Drawn core: transconductance of gm_fb against gm_fwd at a fixed triode gate
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcm vcm 0 {vdd-0.5}
-iib vdd ib 1.5u
+iib vdd ib 0.5u
 vcmfb1 ib_cmfb1 0 0.6
 vcmfb2 ib_cmfb2 0 0.6
 
