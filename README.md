@@ -86,15 +86,15 @@ The core is drawn as one cell, heilo_core, by layout/heilo_core.tcl, which place
 - The tracking bias takes the next three rows. Each cell then takes four: followers and X sinks, bias sinks, follower sources, and the flipped-follower and output mirrors. A cell's p half is on the left, its n half mirrored on the right, and its shared bias devices sit on the axis.
 - Nets are joined on metal3 tracks over each row and metal4 links between the rows. The supplies run on metal1 rails over tap strips between the rows and on metal4 buses at both edges.
 
-signoff/core.toml checks the drawn core alone against spice/heilo_core.spice and the leaf netlists of heilo_gm, heilo_gbias, heilo_clkgen and heilo_doubler. Its row g_ratio is the G of gm_fb against that of gm_fwd in the extracted core, with the clock held and vgate at 1.5 VDD, over 30 mismatch samples at tt. Q follows the square root of that ratio. The figures below are from `signoff run signoff/core.toml -j 2` on commit 50ca5f2, which ended in SIGNOFF PASS. In that run build/netlist held the redesigned heilo_gm and heilo_gbias netlists, whose schematics are not yet in cells/ at that commit, so a clean clone of it fails lvs until they are.
+signoff/core.toml checks the drawn core alone against spice/heilo_core.spice and the leaf netlists of heilo_gm, heilo_gbias, heilo_clkgen and heilo_doubler. Its row g_ratio is the G of gm_fb against that of gm_fwd in the extracted core, with the clock held, ib at the 0.5 uA that heilo_bias gives it, and vgate at 1.5 VDD, over 30 mismatch samples at tt. Q follows the square root of that ratio. The figures below are from `signoff run signoff/core.toml -j 2` on commit cabe78b, which ended in SIGNOFF PASS. In that run build/netlist held the final heilo_gm and heilo_gbias netlists of the design, whose schematics are not yet in cells/ at that commit, so a clean clone of it fails lvs until they are.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic full rules | no violation |
-| LVS, netgen | 382 devices and 16 ports match |
-| pex | 6059 fF of wiring capacitance |
-| Size | 280 x 280 um (78,365 um2) |
-| g_ratio, within 2% | -0.78 to 0.50% over 30 samples |
+| LVS, netgen | 341 devices and 16 ports match |
+| pex | 5482 fF of wiring capacitance |
+| Size | 280 x 250 um (69,965 um2) |
+| g_ratio, within 2% | -0.78 to 0.69% over 30 samples |
 | Fault layout_segment (one triode segment of gm_fb drawn 6.5 um long) | caught by lvs |
 
 ## Use
