@@ -26,4 +26,13 @@ cw_ib_cmfb1 ib_cmfb1 vss 30f
 cw_ib_cmfb2 ib_cmfb2 vss 30f
 cw_outp outp vss 50f      $ 500 um, core to the output pins
 cw_outn outn vss 50f
+
+* CORE PORT LOADS
+* The core's own routes go with its extraction; these are the estimates at its ports while
+* this level simulates the schematic core.
+cw_vgate vgate vss 40f    $ 400 um to three cells, the replica, the probe pin and both CMFB cells
+cw_v1p v1p vss 30f        $ 300 um, four outputs, two inputs and the caps
+cw_v1n v1n vss 30f
+cw_voutp outp vss 20f     $ 200 um, one output, one input and the caps
+cw_voutn outn vss 20f
 .ends

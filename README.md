@@ -75,6 +75,28 @@ Full-scale signals are handled up to the 6 kHz setting. Above it the cells' gm o
 
 The rows that are unmet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
+## Layout
+
+The core is drawn as one cell, heilo_core, by layout/heilo_core.tcl, which places the kit's generated devices in Magic and draws its own wires. Every device size of the core is in the tables at the top of the script, so a change of width, finger count or segment count is one edit, and the core widens to its widest row.
+
+![heilo_core](doc/heilo_core.png)
+
+- The clock generator and doubler sit at the bottom in their own tap ring. vgate leaves them upward on the core's axis between grounded metal4 shields.
+- Two rows above them hold the 32 triode segments of the three cells and of the bias replica (A to D), as ABCDDCBA and DCBAABCD from the axis outward on both sides, with a dummy at each end. Every chain has its centroid on the axis, and each row's vgate track runs between two grounded tracks.
+- The tracking bias takes the next three rows. Each cell then takes four: followers and X sinks, bias sinks, follower sources, and the flipped-follower and output mirrors. A cell's p half is on the left, its n half mirrored on the right, and its shared bias devices sit on the axis.
+- Nets are joined on metal3 tracks over each row and metal4 links between the rows. The supplies run on metal1 rails over tap strips between the rows and on metal4 buses at both edges.
+
+signoff/core.toml checks the drawn core alone against spice/heilo_core.spice and the leaf netlists of heilo_gm, heilo_gbias, heilo_clkgen and heilo_doubler. Its row g_ratio is the G of gm_fb against that of gm_fwd in the extracted core, with the clock held, ib at the 0.5 uA that heilo_bias gives it, and vgate at 1.5 VDD, over 30 mismatch samples at tt. Q follows the square root of that ratio. The figures below are from `signoff run signoff/core.toml -j 2` on commit cabe78b, which ended in SIGNOFF PASS. In that run build/netlist held the final heilo_gm and heilo_gbias netlists of the design, whose schematics are not yet in cells/ at that commit, so a clean clone of it fails lvs until they are.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout and Magic full rules | no violation |
+| LVS, netgen | 341 devices and 16 ports match |
+| pex | 5482 fF of wiring capacitance |
+| Size | 280 x 250 um (69,965 um2) |
+| g_ratio, within 2% | -0.78 to 0.69% over 30 samples |
+| Fault layout_segment (one triode segment of gm_fb drawn 6.5 um long) | caught by lvs |
+
 ## Use
 
 ```
@@ -85,6 +107,8 @@ make budget # each device's share of the offset and the noise at tt, into doc/bu
 make convergence  # the doubler and thd benches at ss_cold at several time steps, into doc/convergence.md
 make crossings    # the short block benches, range and thd at the crossings, into doc/crossings.md
 make crossings CROSSINGS=ss_cold_hv_rclow CROSSING_BENCHES=gmdc JOBS=1   # a trial on part of the set
+make layout # draw the core into build/layout/heilo_core.gds
+make layout-png # and its picture, doc/heilo_core.png
 ```
 
 The tone runs of the clocked benches take a largest time step of 10 ns and their two-tone fits and settling runs 20 ns, from the convergence study in doc/convergence.md. HEILO_STEP (in seconds) and HEILO_OPTIONS (.option words) override the step and add options for that study alone. make convergence and make crossings run outside CI, on at most two cores, through an overlay configuration under build/ that includes signoff/heilo.toml and adds the doubler copies or the crossing corners.
