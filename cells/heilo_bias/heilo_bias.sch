@@ -10,12 +10,8 @@ C {ipin.sym} -600 -340 0 0 {name=p3 lab=en}
 C {opin.sym} -600 -310 0 0 {name=p4 lab=ib_tia1}
 C {opin.sym} -600 -280 0 0 {name=p5 lab=ib_tia2}
 C {opin.sym} -600 -250 0 0 {name=p6 lab=ib_servo}
-C {opin.sym} -600 -220 0 0 {name=p7 lab=ib_gm1}
-C {opin.sym} -600 -190 0 0 {name=p8 lab=ib_gm2}
-C {opin.sym} -600 -160 0 0 {name=p9 lab=ib_gm3}
-C {opin.sym} -600 -130 0 0 {name=p10 lab=ib_cmfb1}
-C {opin.sym} -600 -100 0 0 {name=p11 lab=ib_cmfb2}
-C {opin.sym} -600 -70 0 0 {name=p12 lab=vcm}
+C {opin.sym} -600 -220 0 0 {name=p7 lab=ib_g}
+C {opin.sym} -600 -190 0 0 {name=p8 lab=vcm}
 T {CORE} -60 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MPA[1:0] W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -211,39 +207,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 880 0 0 {name=MO4[1:0] W=4 L=8 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 910 0 1 {name=l87 lab=ib_gm1,o4}
+C {lab_pin.sym} 420 910 0 1 {name=l87 lab=ib_g,o4}
 C {lab_pin.sym} 380 880 0 0 {name=l88 lab=po}
 C {lab_pin.sym} 420 850 0 1 {name=l89 lab=o4,vdd}
 C {lab_pin.sym} 420 880 0 1 {name=l90 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 880 0 0 {name=MO5[1:0] W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 910 0 1 {name=l91 lab=ib_gm2,o5}
-C {lab_pin.sym} 780 880 0 0 {name=l92 lab=po}
-C {lab_pin.sym} 820 850 0 1 {name=l93 lab=o5,vdd}
-C {lab_pin.sym} 820 880 0 1 {name=l94 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 880 0 0 {name=MO6[1:0] W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 910 0 1 {name=l95 lab=ib_gm3,o6}
-C {lab_pin.sym} 1180 880 0 0 {name=l96 lab=po}
-C {lab_pin.sym} 1220 850 0 1 {name=l97 lab=o6,vdd}
-C {lab_pin.sym} 1220 880 0 1 {name=l98 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 880 0 0 {name=MO7[1:0] W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 910 0 1 {name=l99 lab=ib_cmfb1,o7}
-C {lab_pin.sym} 1580 880 0 0 {name=l100 lab=po}
-C {lab_pin.sym} 1620 850 0 1 {name=l101 lab=o7,vdd}
-C {lab_pin.sym} 1620 880 0 1 {name=l102 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MO8[1:0] W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1150 0 1 {name=l103 lab=ib_cmfb2,o8}
-C {lab_pin.sym} -20 1120 0 0 {name=l104 lab=po}
-C {lab_pin.sym} 20 1090 0 1 {name=l105 lab=o8,vdd}
-C {lab_pin.sym} 20 1120 0 1 {name=l106 lab=vdd}

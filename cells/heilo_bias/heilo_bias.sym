@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -100 80 -100 {}
-L 4 80 -100 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -100 {}
+L 4 80 -100 80 20 {}
+L 4 80 20 -80 20 {}
+L 4 -80 20 -80 -100 {}
 L 4 -100 -80 -80 -80 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=vdd dir=inout}
 T {vdd} -75 -86 0 0 0.2 0.2 {}
@@ -30,22 +30,10 @@ L 4 80 -40 100 -40 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=ib_servo dir=out}
 T {ib_servo} 75 -46 0 1 0.2 0.2 {}
 L 4 80 -20 100 -20 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=ib_gm1 dir=out}
-T {ib_gm1} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=ib_g dir=out}
+T {ib_g} 75 -26 0 1 0.2 0.2 {}
 L 4 80 0 100 0 {}
-B 5 97.5 -2.5 102.5 2.5 {name=ib_gm2 dir=out}
-T {ib_gm2} 75 -6 0 1 0.2 0.2 {}
-L 4 80 20 100 20 {}
-B 5 97.5 17.5 102.5 22.5 {name=ib_gm3 dir=out}
-T {ib_gm3} 75 14 0 1 0.2 0.2 {}
-L 4 80 40 100 40 {}
-B 5 97.5 37.5 102.5 42.5 {name=ib_cmfb1 dir=out}
-T {ib_cmfb1} 75 34 0 1 0.2 0.2 {}
-L 4 80 60 100 60 {}
-B 5 97.5 57.5 102.5 62.5 {name=ib_cmfb2 dir=out}
-T {ib_cmfb2} 75 54 0 1 0.2 0.2 {}
-L 4 80 80 100 80 {}
-B 5 97.5 77.5 102.5 82.5 {name=vcm dir=out}
-T {vcm} 75 74 0 1 0.2 0.2 {}
-T {@symname} 0 105 0 0 0.25 0.25 {hcenter=true}
+B 5 97.5 -2.5 102.5 2.5 {name=vcm dir=out}
+T {vcm} 75 -6 0 1 0.2 0.2 {}
+T {@symname} 0 25 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -125 0 0 0.25 0.25 {hcenter=true}
