@@ -28,11 +28,11 @@ N 160 -280 320 -280 {}
 N 320 -280 480 -280 {}
 N 480 -280 640 -280 {}
 N 640 -280 900 -280 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -340 0 0 {name=C1 model=cap_mim_m3_1 W=27.17 L=27.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -340 0 0 {name=C2 model=cap_mim_m3_1 W=27.17 L=27.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -340 0 0 {name=C3 model=cap_mim_m3_1 W=27.17 L=27.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -340 0 0 {name=C4 model=cap_mim_m3_1 W=27.17 L=27.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -340 0 0 {name=C5 model=cap_mim_m3_1 W=27.17 L=27.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -340 0 0 {name=C1 model=cap_mim_m3_1 W=26.1 L=26.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -340 0 0 {name=C2 model=cap_mim_m3_1 W=26.1 L=26.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -340 0 0 {name=C3 model=cap_mim_m3_1 W=26.1 L=26.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -340 0 0 {name=C4 model=cap_mim_m3_1 W=26.1 L=26.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -340 0 0 {name=C5 model=cap_mim_m3_1 W=26.1 L=26.1 MF=1 spiceprefix=X}
 N 0 -400 0 -370 {}
 N 160 -400 160 -370 {}
 N 320 -400 320 -370 {}
@@ -43,11 +43,11 @@ N 160 -310 160 -280 {}
 N 320 -310 320 -280 {}
 N 480 -310 480 -280 {}
 N 640 -310 640 -280 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -220 0 0 {name=C6 model=cap_mim_m3_1 W=27.17 L=27.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -220 0 0 {name=C7 model=cap_mim_m3_1 W=27.17 L=27.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -220 0 0 {name=C8 model=cap_mim_m3_1 W=27.17 L=27.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -220 0 0 {name=C9 model=cap_mim_m3_1 W=27.17 L=27.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -220 0 0 {name=C10 model=cap_mim_m3_1 W=27.17 L=27.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -220 0 0 {name=C6 model=cap_mim_m3_1 W=26.1 L=26.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -220 0 0 {name=C7 model=cap_mim_m3_1 W=26.1 L=26.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -220 0 0 {name=C8 model=cap_mim_m3_1 W=26.1 L=26.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -220 0 0 {name=C9 model=cap_mim_m3_1 W=26.1 L=26.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -220 0 0 {name=C10 model=cap_mim_m3_1 W=26.1 L=26.1 MF=1 spiceprefix=X}
 N 0 -280 0 -250 {}
 N 160 -280 160 -250 {}
 N 320 -280 320 -250 {}
@@ -58,7 +58,7 @@ N 160 -190 160 -160 {}
 N 320 -190 320 -160 {}
 N 480 -190 480 -160 {}
 N 640 -190 640 -160 {}
-T {ten units of 27.17 um, half with the top plate on each
+T {ten units of 26.1 um, half with the top plate on each
 side so both nodes see the same plate parasitics} 720 -400 0 0 0.2 0.2 {}
 
 T {C2 FLOATING} -60 -60 0 0 0.4 0.4 {}
