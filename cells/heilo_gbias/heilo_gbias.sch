@@ -416,7 +416,7 @@ C {lab_pin.sym} 300 -590 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 300 -510 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 300 -270 0 0 {name=l71 lab=vdd}
 T {feedback of b, 4/16,
-carries 400 nA less
+carries 150 nA less
 the triode current} 200 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -590 0 1 {name=MEB W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -472,11 +472,11 @@ N 860 400 860 480 {}
 N 300 400 860 400 {}
 C {lab_pin.sym} 300 400 0 0 {name=l83 lab=b}
 T {narrow follower 3/12} 900 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 510 0 1 {name=MSB1 W=40 L=8 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 880 510 0 1 {name=MSB1 W=20 L=8 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 880 590 0 1 {name=MSB2 W=40 L=8 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 880 590 0 1 {name=MSB2 W=20 L=8 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -489,9 +489,9 @@ N 920 510 920 590 {}
 C {lab_pin.sym} 920 510 0 1 {name=l85 lab=ib}
 C {lab_pin.sym} 860 510 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 860 590 0 0 {name=l87 lab=vss}
-T {sink of b, 500 nA, takes
-the triode current and
-keeps MKB conducting} 700 680 0 0 0.2 0.2 {}
+T {sink of b, 250 nA, takes
+the triode current, a ceiling
+on the unit current} 700 680 0 0 0.2 0.2 {}
 
 T {OUTPUTS} 1160 -780 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -590 0 0 {name=MO14 W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
