@@ -12,8 +12,11 @@ The triode transconductors need more gate overdrive than the rail gives, so a cl
        [heilo_servo]                            +------- [gm_fb] <-----+
 
  clk --> [heilo_clkgen] --> [heilo_doubler] <-- vtune     vgate = VDD + vtune to every gm cell
- [heilo_bias] currents and vcm     [heilo_cmfb] on v1 and vout     [heilo_caps] C1 and C2
+ [heilo_bias] currents and vcm     [heilo_gbias] unit current that follows G
+ [heilo_cmfb] on v1 and vout       [heilo_caps] C1 and C2
 ```
+
+Every cell current of the filter is a multiple of one unit current, which heilo_gbias sets as 80 mV across a replica of the cells' triode (with a floor of about 12 nA and a ceiling near 0.16 uA). The unit therefore follows G, so the 3 kHz setting carries half the bias current of the 6 kHz one, and with it half the mismatch current that the triode's small G refers to the input. Each CMFB is a replica of the cells' input side: copies follow each node and vcm, a 1.2 MOhm res_high_po averager takes the mean of the two node copies without rectifying the full swing, and one triode on vgate senses that mean against the vcm copy. The floating integrator capacitors sit behind small series resistors whose zero cancels the cells' excess phase at the top of the tuning range.
 
 | Pin | Use |
 |---|---|
@@ -27,51 +30,40 @@ The triode transconductors need more gate overdrive than the rail gives, so a cl
 
 ## Results
 
-Every row of the specification and the project's own rows, at the worst corner (tt, ss_cold, ss_hot, ff_cold), from `signoff run signoff/heilo.toml` in the CI run (`bash .ci/run` on a clean clone) of commit e0206b9, which took 20 minutes on 8 cores. The rows from gm_x_typ down are the project's own. All figures are from the schematics with estimated wire loads; the core is not drawn yet. Noise is a .noise estimate on the held circuit.
+These figures are from the CI run (`bash .ci/run` on a clean clone) of commit 1f3d1fc, the redesign around the tracking bias, which took 51 minutes on 8 cores. Every whole-channel figure is from the schematics with estimated wire loads (the core's drawn layout is checked alone, see Layout). Noise is a .noise estimate on the held circuit, and the mismatch rows run on the held circuit at tt with the clock stopped, so the doubler's ripple and its own mismatch are left out of them. The run ended in SIGNOFF FAIL for one reason: the thd bench at ff_cold was stopped by its 30-minute time-out, so thd, spur and setting_6k have no figure at that corner. The thd and range benches now have a 60-minute time-out, which has not yet been through a CI run. At the other three corners THD is -57.3 dB or lower (ss_cold: -57.3 dB, from `signoff sim signoff/heilo.toml thd --corner ss_cold`).
 
-| Row | What | Limit | Worst | Corner | Status |
-|---|---|---|---|---|---|
-| fc_low | corner at vtune = 0 | at most 3 kHz | 3.58 kHz | ff_cold | missed (pending) |
-| fc_high | corner at vtune = VDD | at least 6 kHz | 12.6 kHz | ss_hot | met |
-| q_low | Q at vtune = 0 | 0.636 to 0.778 | 0.674 | ss_hot | met |
-| q_high | Q at vtune = VDD | 0.636 to 0.778 | 0.727 | ss_hot | met |
-| thd | THD, 200 mV peak, 2 kHz, 6 kHz setting | at most -36 dB | -54.2 dB | ff_cold | met |
-| thd_stretch | THD, stretch goal | at most -42 dB | -54.2 dB | ff_cold | met (stretch) |
-| spur | clock spur (k x 500 kHz) | at most -60 dBc | -152.1 dBc | ff_cold | met |
-| noise | output noise, 10 Hz to 10 kHz (.noise estimate) | at most 200 uV | 298 uV | ff_cold | missed (pending) |
-| offset | input-referred offset, 3 sigma of 30 samples | within 0.4 uA | 2.0 uA | tt | missed (pending) |
-| settle | enable to 1% of final | at most 300 us | 62.8 us | ff_cold | met |
-| iq | supply current | at most 60 uA | 35.7 uA | tt | met |
-| rt_typ | DC transresistance, typical | 76 to 84 kOhm | 79.9 kOhm | tt | met |
-| rt_corners | DC transresistance, every corner | 60 to 100 kOhm | 91.9 kOhm | ss_hot | met |
-| tia_pm | TIA phase margin, 0.1 and 5 uA | at least 60 deg | 74.4 deg | ff_cold | met |
-| servo_pm | servo phase margin | at least 45 deg | 63.4 deg | ff_cold | met |
-| cmfb_pm | filter common-mode phase margin, both ends | at least 45 deg | 55.8 deg | ff_cold | met |
-| startup | bias start-up, enable and supply ramp | at most 20 us | 10.9 us | ss_cold | met |
-| model_fc | model corner against the transistors | at most 5% | not measured |  | model not built (pending) |
-| gm_x_typ | follower source level of heilo_gm | 380 to 420 mV | 389 mV | tt | met |
-| gm_sink_margin | X sink Vds - Vdsat, inputs 80 mV low | at least 0 mV | 116 mV | ss_cold | met |
-| node_g_v1 | conductance per side on v1 | at most 40 nS | 11.0 nS | ss_cold | met |
-| node_g_vout | conductance per side on vout | at most 40 nS | 2.8 nS | ss_cold | met |
-| cm_match | common mode of v1 against vout | at most 10 mV | 3.4 mV | ff_cold | met |
-| setting_6k | corner of the 6 kHz setting's check run | 5.94 to 6.06 kHz | 6.03 kHz | ff_cold | met |
-| noise_cells | cells' share of the noise (budget) | at most 150 uV | 297 uV | ff_cold | missed (stretch) |
-| vgate_ripple | ripple on vgate (budget) | at most 5 mV | 0.54 mV | ff_cold | met (stretch) |
+| Row | Worst figure, limit and corner | Status |
+|---|---|---|
+| fc_low | 2.24962 kHz (at most 3) at ff_cold; 4 values from 0.97275 to 2.2496 | met |
+| fc_high | 14.9339 kHz (at least 6) at ss_hot; 4 values from 14.934 to 33.16 | met |
+| q_low | 0.651081 (at least 0.6363, at most 0.7777) at ss_cold; 4 values from 0.65108 to 0.6668 | met |
+| q_high | 0.768485 (at least 0.6363, at most 0.7777) at ff_cold; 4 values from 0.72136 to 0.76848 | met |
+| thd | 1 of 4 runs gave no value: at ff_cold, the command of bench thd had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/heilo/spec/thd/ff_cold/command.log | error |
+| spur | 1 of 4 runs gave no value: at ff_cold, the command of bench thd had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/heilo/spec/thd/ff_cold/command.log | error |
+| noise | 103.74 uV (at most 200) at ff_cold; 4 values from 93.029 to 103.74 | met |
+| offset | -0.3356554 uA (at least -0.4, at most 0.4) at tt, 3sigma of 30 samples; 2 values from -0.33566 to 0.28731 | met |
+| settle | 95.071 us (at most 300) at ff_cold; 8 values from 81.788 to 95.071 | met |
+| iq | 43.70548 uA (at most 60) at tt | met |
+| rt_typ | 79.3355 kOhm (at least 76, at most 84) at tt; 2 values from 79.335 to 79.419 | met |
+| rt_corners | 67.20712 kOhm (at least 60, at most 100) at ff_cold; 8 values from 67.207 to 91.994 | met |
+| tia_pm | 74.4493 deg (at least 60) at ff_cold; 32 values from 74.449 to 113.01 | met |
+| servo_pm | 63.4088 deg (at least 45) at ff_cold; 16 values from 63.409 to 70.495 | met |
+| cmfb_pm | 55.6513 deg (at least 45) at ff_cold; 16 values from 55.651 to 103.58 | met |
+| startup | 10 us (at most 20) at ff_cold; 8 values from 2.5182 to 10 | met |
+| model_fc | there is no [[bench]] named model yet | missed (pending) |
+| gm_x_typ | 386.561 mV (at least 380, at most 420) at tt | met |
+| gm_sink_margin | 89.55718 mV (at least 0) at ss_cold; 4 values from 89.557 to 301.29 | met |
+| node_g_v1 | 1.470901 nS (at most 12) at ff_cold; 4 values from 1.0956 to 1.4709 | met |
+| node_g_vout | 0.3891303 nS (at most 40) at ff_cold; 4 values from 0.29007 to 0.38913 | met |
+| cm_match | 2.2082 mV (at most 10) at ss_cold; 8 values from 0.22169 to 2.2082 | met |
+| setting_6k | 1 of 4 runs gave no value: at ff_cold, the command of bench thd had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/heilo/spec/thd/ff_cold/command.log | error |
+| rt_mm_3k | 70.7407 kOhm (at least 76, at most 84) at tt sample 1; 30 values from 70.741 to 83.889, 9 outside | missed (pending) |
+| rt_mm_6k | 75.1796 kOhm (at least 76, at most 84) at tt sample 13; 30 values from 75.18 to 82.139, 2 outside | missed (pending) |
+| cm_match_mm | 22.1897 mV (at most 10) at tt sample 1; 60 values from 0.054595 to 22.19, 6 outside | missed (pending) |
+| thd_mm | -54.7243 dB (at most -36) at tt sample 7; 10 values from -62.163 to -54.724 | met |
+| spur_mm | -103.536 dBc (at most -60) at tt sample 1; 10 values from -109.31 to -103.54 | met |
 
-The spur, offset and doubler benches have changed since that run, and three mismatch rows were added (design review, C7 to C10). The spur is now the largest line at k x 500 kHz +- n x 2 kHz (k = 1 to 4, n = 0 to 3), since ripple on vgate puts the 2 kHz tone on sidebands of the clock lines. The offset is referred to the currents that leave the ipd and iset pins, so the 10 MOhm across the setpoint source no longer reads as offset, and the doubler bench drives the three transconductor cells themselves. Until the next CI run, their figures at tt alone are these, from `signoff sim signoff/heilo.toml BENCH --corner tt` on commit f86df13.
-
-| Row | What | Limit | At tt | Status |
-|---|---|---|---|---|
-| spur | largest clock line or tone sideband | at most -60 dBc | -126.1 dBc, at 498 kHz | met |
-| offset | input-referred offset from the pin currents, 3 sigma of 30 samples | within 0.4 uA | 2.1 uA | missed (pending) |
-| rt_mm_3k | held transresistance at the 3 kHz setting, each of 30 samples | 76 to 84 kOhm | 68.4 to 84.5 kOhm | missed (pending) |
-| rt_mm_6k | held transresistance at the 6 kHz setting, each of 30 samples | 76 to 84 kOhm | 73.0 to 83.5 kOhm | missed (pending) |
-| cm_match_mm | common mode of v1 against vout, held circuit, each of 30 samples at both settings | at most 10 mV | 15.9 mV | missed (pending) |
-| vgate_ripple | ripple on vgate with the three cells as its load (budget) | at most 5 mV | 0.41 mV | met (stretch) |
-
-The mismatch rows run on the held circuit, with the clock stopped and vgate set through its probe pin, so the doubler's ripple and its own mismatch are left out of them.
-
-Full-scale signals are handled up to the 6 kHz setting. Above it the cells' gm outgrows their branch bias, so the gain bench runs at vtune = 0.2 VDD, near the 6 kHz setting at every corner.
+The triode overdrive vgate - Vx - Vth at the held settings is 181 to 224 mV at 3 kHz and 398 to 440 mV at 6 kHz over the 30 samples at tt (offset bench in the same CI run, figures overdrive_3k_mv and overdrive_6k_mv).
 
 The rows that are unmet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -133,6 +125,7 @@ GNU make exits 0 or 2. On a failure it prints the reason and the failed step's o
 | ngspice 45 | every simulation |
 | xschem | netlists the leaf cells |
 | tclsh 8.6 with tcllib and tcltest | scripts, benches and tests |
+| Magic, netgen, KLayout | draw the core and check it (DRC, LVS and extraction through signoff) |
 | GNU make | drives the build |
 
 The SKY130 kit is expected under $PDK_ROOT (sky130A). `.ci/run` installs the Debian packages it needs, checks that the other tools are on the PATH and runs `make test`.
