@@ -56,3 +56,4 @@ Each attempt was measured with the offset bench's mismatch samples at tt (held c
 1. CMFB halves of 3u each with a 600 kOhm averager and a sense triode of W = 0.75 um on vgate: common mode of each node 18 to 20 mV at 1 sigma, v1 against vout 11.9 mV at 1 sigma, 49.8 mV worst of 30 samples. The error is the diode node's current mismatch (three halves of 3u) over three times the sense conductance, about 0.4 uS.
 2. Diode node at 12u and 18u for v1 to recover phase margin: the loop gain fell with the ratio, and the systematic v1 error grew to 14 mV at vgate = VDD.
 3. Halves of u each with a 1.2 MOhm averager, a sense triode of W = 3 um, and four grounded units per node so the diode node can run at 6u on both loops with 61 to 86 degrees: 10 mV per node and 5.4 mV between the loops at 1 sigma, 18.3 mV worst of 10 samples. The averager now limits the sense conductance (0.9 uS). The row stays open.
+- **thd bench stopped at ff_cold in CI.** With 600 MOSFETs and the tone run at a 10 ns step, the thd bench at ff_cold took more than signoff's default 30 minutes while the other benches shared the 8 cores, so thd, spur and setting_6k had no figure there (CI run of commit 1f3d1fc). The thd and range benches now allow 60 minutes; the lasting fix is a shorter bench.
