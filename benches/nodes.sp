@@ -20,7 +20,7 @@ xtrack vdd 0 en vg vcm ib_g ib_gm1 ib_gm2 ib_gm3 ib_cmfb1 ib_cmfb2 heilo_gbias
 xgm vdd 0 vg vcm vcm o1p o1n o2p o2n ib_gm1 heilo_gm sink=4
 
 * CMFB COPIES FOR V1 AND VOUT
-xcm1 vdd 0 en vg v1p v1n vcm ib_cmfb1 heilo_cmfb load=3 dref=6
+xcm1 vdd 0 en vg v1p v1n vcm ib_cmfb1 heilo_cmfb load=3
 xcm2 vdd 0 en vg vop von vcm ib_cmfb2 heilo_cmfb load=1
 
 * NODES HELD AT VCM, DIFFERENTIAL AC OF 1 V

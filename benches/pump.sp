@@ -41,7 +41,7 @@ xtrack_lo vdd_load 0 en_load vgate_lo vcm_lo ib_g_lo ib_gm1_lo ib_gm2_lo ib_gm3_
 xgmin_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo hold_lo hold_lo ib_gm1_lo heilo_gm sink=2.5
 xgmfwd_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo hold_lo hold_lo ib_gm2_lo heilo_gm sink=4
 xgmfb_lo vdd_load 0 vgate_lo vcm_lo vcm_lo hold_lo hold_lo vdd_load vdd_load ib_gm3_lo heilo_gm sink=4
-xcmfb1_lo vdd_load 0 en_load vgate_lo hold_lo hold_lo vcm_lo ib_cmfb1_lo heilo_cmfb load=3 dref=6
+xcmfb1_lo vdd_load 0 en_load vgate_lo hold_lo hold_lo vcm_lo ib_cmfb1_lo heilo_cmfb load=3
 xcmfb2_lo vdd_load 0 en_load vgate_lo hold_lo hold_lo vcm_lo ib_cmfb2_lo heilo_cmfb load=1
 
 xbias_hi vdd_load 0 en_load ib_tia1_hi ib_tia2_hi ib_servo_hi ib_g_hi vcm_hi heilo_bias
@@ -49,7 +49,7 @@ xtrack_hi vdd_load 0 en_load vgate_hi vcm_hi ib_g_hi ib_gm1_hi ib_gm2_hi ib_gm3_
 xgmin_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi hold_hi hold_hi ib_gm1_hi heilo_gm sink=2.5
 xgmfwd_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi hold_hi hold_hi ib_gm2_hi heilo_gm sink=4
 xgmfb_hi vdd_load 0 vgate_hi vcm_hi vcm_hi hold_hi hold_hi vdd_load vdd_load ib_gm3_hi heilo_gm sink=4
-xcmfb1_hi vdd_load 0 en_load vgate_hi hold_hi hold_hi vcm_hi ib_cmfb1_hi heilo_cmfb load=3 dref=6
+xcmfb1_hi vdd_load 0 en_load vgate_hi hold_hi hold_hi vcm_hi ib_cmfb1_hi heilo_cmfb load=3
 xcmfb2_hi vdd_load 0 en_load vgate_hi hold_hi hold_hi vcm_hi ib_cmfb2_hi heilo_cmfb load=1
 
 * OUTPUTS HELD AT VCM

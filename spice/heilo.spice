@@ -9,7 +9,7 @@ xfront vdd vss en ipd iset vtp vtn vcm ib_tia1 ib_tia2 ib_servo heilo_front
 * FILTER
 xcore vdd vss en clk vtune vgate vtp vtn v1p v1n outp outn vcm ib_g ib_cmfb1 ib_cmfb2 heilo_core
 * v1 carries three times the DC current of vout
-xcmfb1 vdd vss en vgate v1p v1n vcm ib_cmfb1 heilo_cmfb load=3 dref=6
+xcmfb1 vdd vss en vgate v1p v1n vcm ib_cmfb1 heilo_cmfb load=3
 xcmfb2 vdd vss en vgate outp outn vcm ib_cmfb2 heilo_cmfb load=1
 xcaps v1p v1n outp outn vss heilo_caps
 
