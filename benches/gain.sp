@@ -1,6 +1,5 @@
 Heilo DC transresistance near the 6 kHz setting, doubler running
 .include spice/heilo_front.spice
-.include spice/heilo_core.spice
 .include spice/heilo.spice
 .include benches/fixture.cir
 .option klu

@@ -1,6 +1,5 @@
 Heilo supply current with no input current and the clock running
 .include spice/heilo_front.spice
-.include spice/heilo_core.spice
 .include spice/heilo.spice
 .include benches/fixture.cir
 .option klu

@@ -4,9 +4,12 @@
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 source [file join $bench::root tcl budget.tcl]
 
-# blocks by instance path, for the shares
+# Blocks by instance path, for the shares; a device takes the last group whose prefix it
+# matches. The drawn core is flat once extracted, so there its clock generator and doubler
+# fall under cells with the transconductors and their tracking bias. Here vgate is held by a
+# source, which takes the doubler's noise, and the clock stands still.
 set groups {
-    cells  {xdut.xcore.xgm xdut.xcmfb}
+    cells  {xdut.xcore xdut.xcmfb}
     front  {xdut.xfront xdut.xbias}
     pump   {xdut.xcore.xpump xdut.xcore.xclock}
 }

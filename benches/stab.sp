@@ -1,6 +1,5 @@
 Heilo loop stability from return ratios
 .include spice/heilo_front.spice
-.include spice/heilo_core.spice
 .include spice/heilo.spice
 
 * SUPPLY AND ENABLE
@@ -73,6 +72,10 @@ xc2 vdd 0 en stab_channel vgate_set={2*vdd}
 .save v(xc2.xh.vcm) v(xc2.xh.v1p) v(xc2.xh.v1n) v(xc2.outp) v(xc2.outn)
 
 .control
+* Newton, gmin and source stepping find no operating point of the extracted channel, and
+* ngspice's own 10 us fall-back leaves the filter nodes far from rest: take it from 0.3 ms of
+* transient at 1 us steps, as the held command benches do.
+optran 0 0 0 1u 0.3m 0
 ac dec 50 10 100meg
 
 * FRONT RETURN RATIOS

@@ -8,6 +8,7 @@ set tone 2000.0
 set largest 2.4e-6
 set settle 0.3e-3
 set window 0.5e-3
+set heldStep 0.25e-6
 
 # Puts the whole tone on ipd while it fits in the photodiode range (0.1 to 5 uA about
 # 2.5 uA), and only the rest in antiphase on iset.
@@ -18,19 +19,44 @@ proc drive {amplitude} {
     return [list $onPd $onSet]
 }
 
-bench::guard thd {
-    set setting [bench::find_setting thd 6000.0]
-    set vtune [dict get $setting vtune]
-    set amplitude [expr {$fullScale / [bench::transimpedance $setting $tone]}]
+proc lines {plot frequencies t0 t1} {
+    set out [bench::difference $plot v(outp) v(outn)]
+    return [lmap line [meas::dft [meas::vector $plot time] $out $frequencies $t0 $t1] {meas::magnitude $line}]
+}
 
+bench::guard thd {
     set stop [expr {$settle + $window}]
+    set harmonics [lmap k {1 2 3 4 5 6 7 8 9} {expr {$k * $tone}}]
+    meas::whole_periods $harmonics $settle $stop
+
+    # DRIVE, ON THE HELD CIRCUIT
+    # The tone that gives 200 mV is found on the held circuit at its 6 kHz setting, where a
+    # transient takes steps far longer than a clocked one. At 2 kHz, a third of the corner, the
+    # transimpedance moves by about 0.1% for 1% of corner, so the clocked run lands close to it.
+    bench::open_held thd_held
+    set held [bench::find_held_setting 6000.0]
+    set amplitude [expr {$fullScale / [lindex [dict get $held z] 0]}]
+    bench::set_parameters [list vgate_set [dict get $held vgate] tone2 0]
+    for {set calibration 1} {$calibration <= 3} {incr calibration} {
+        lassign [drive $amplitude] onPd onSet
+        bench::set_parameters [list tone1 $onPd freq1 $tone counter1 $onSet]
+        set plot [bench::transient $stop $settle {v(outp) v(outn)} $heldStep]
+        set heldFundamental [lindex [lines $plot $tone $settle $stop] 0]
+        set amplitude [expr {$amplitude * $fullScale / $heldFundamental}]
+        if {abs($heldFundamental / $fullScale - 1) <= 0.005} break
+    }
+    set held [bench::clocked_start $held 6000.0]
+    session::stop
+
+    # CLOCKED RUN
+    set setting [bench::find_setting thd 6000.0 {.option klu} $held]
+    set vtune [dict get $setting vtune]
     for {set attempt 1} {$attempt <= 2} {incr attempt} {
         lassign [drive $amplitude] onPd onSet
         bench::set_parameters [list vtune_set $vtune tone1 $onPd freq1 $tone tone2 0 counter1 $onSet]
         set plot [bench::transient $stop $settle {v(outp) v(outn) v(vgate)}]
         set times [meas::vector $plot time]
         set out [bench::difference $plot v(outp) v(outn)]
-        set harmonics [lmap k {1 2 3 4 5 6 7 8 9} {expr {$k * $tone}}]
         set lines [lmap line [meas::dft $times $out $harmonics $settle $stop] {meas::magnitude $line}]
         set fundamental [lindex $lines 0]
         if {abs($fundamental / $fullScale - 1) <= 0.02} break
@@ -60,3 +86,4 @@ bench::figure ipd_tone_ua [expr {1e6 * $onPd}]
 bench::figure iset_tone_ua [expr {1e6 * $onSet}]
 bench::figure vgate_ripple_mv [expr {1000 * $ripple}]
 bench::figure attempts $attempt
+bench::figure held_calibrations [expr {min($calibration, 3)}]

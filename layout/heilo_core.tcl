@@ -1,6 +1,8 @@
 # DEVICE SIZES
 # W is a segment's width summed over its fingers, L its length, and a chain
 # is a series stack of equal segments. The cells' X sinks scale with sink.
+# Fingers are as wide as the schematic's (W/nf): the models are binned by
+# finger width, and LVS, which merges parallel fingers, does not see it.
 #   key   type  W       L     segments  fingers
 set gm_sizes {
     MB0   n     4       8     2         2
@@ -9,22 +11,22 @@ set gm_sizes {
     MP0   p     3       8     6         1
     MPC   p     3       8     2         1
     MF    n     10      6     2         1
-    MS    n     4*sink  8     2         2
+    MS    n     4*sink  8     2         2*sink
     MI    p     3       8     6         1
     MK    p     8       7     3         1
-    MKC   p     16      2     1         2
+    MKC   p     16      2     1         1
     MO    p     8       7     3         1
-    MC    p     16      2     1         2
+    MC    p     16      2     1         1
     MT    t     1.7     7.25  8         1
 }
 set gbias_sizes {
-    MB0   n     40      8     2         4
-    MB1   n     8       8     2         1
-    MBC   n     8       8     2         1
-    MSA   n     8       8     2         1
+    MB0   n     40      8     2         10
+    MB1   n     8       8     2         2
+    MBC   n     8       8     2         2
+    MSA   n     8       8     2         2
     MSF   n     1       8     2         1
-    MSB   n     20      8     2         2
-    MFA   n     24      6     2         2
+    MSB   n     20      8     2         5
+    MFA   n     24      6     2         3
     MFB   n     3       6     2         1
     MP0   p     1       8     2         1
     MPA   p     1       8     2         1
@@ -767,6 +769,7 @@ proc size_of {table key sink} {
     foreach {name type width length segments fingers} $table {
         if {$name eq $key} {
             set width [expr [string map [list sink $sink] $width]]
+            set fingers [expr [string map [list sink $sink] $fingers]]
             return [list $type $width $length $segments $fingers]
         }
     }

@@ -69,7 +69,7 @@ proc bench::open_deck {name {extra {}}} {
     puts $channel "* heilo $name bench at [setting SIGNOFF_CORNER]"
     puts $channel ".include [setting SIGNOFF_HEADER]"
     puts $channel ".include [setting SIGNOFF_NETLIST]"
-    foreach level {heilo_front heilo_core heilo} {
+    foreach level {heilo_front heilo} {
         puts $channel ".include [file join $root spice $level.spice]"
     }
     puts $channel ".include [file join $root benches fixture.cir]"
@@ -185,24 +185,41 @@ proc bench::law {target} {
 
 # Held setting for a corner of target Hz: the held circuit's AC search gives vgate, and
 # vtune = vgate - VDD stands in for it with the doubler running. Leaves the clocked deck open
-# and returns the held fit with its vtune.
-proc bench::held_vtune {name target {extra {.option klu}}} {
+# and returns the held fit with its vtune. A held setting found before may be passed in.
+proc bench::held_vtune {name target {extra {.option klu}} {held {}}} {
     variable vdd
-    open_held ${name}_held
-    set held [find_held_setting $target]
-    session::stop
+    if {$held eq ""} {
+        open_held ${name}_held
+        set held [find_held_setting $target]
+        set held [clocked_start $held $target]
+        session::stop
+    }
     open_deck $name $extra
-    dict set held vtune [expr {min($vdd, max(0.0, [dict get $held vgate] - $vdd))}]
+    set vgate [expr {[dict exists $held start_vgate] ? [dict get $held start_vgate] : [dict get $held vgate]}]
+    dict set held vtune [expr {min($vdd, max(0.0, $vgate - $vdd))}]
+    return $held
+}
+
+# The clocked search fits with tones of 4 and 10 kHz and the held search with 2 and 5 kHz,
+# and the two fits differ by a few percent, since the cells' own poles add phase that the
+# second-order fit reads as corner. A held fit with the clocked tones at the held vgate
+# measures that difference, and the clocked search starts from the vgate that it corrects
+# by the held slope, so that its first run lands near the target. Needs the held deck open.
+proc bench::clocked_start {held target} {
+    set check [held_fit [dict get $held vgate] {4000 10000}]
+    set step [expr {($target - [dict get $check fc]) / [dict get $held slope]}]
+    dict set held start_vgate [expr {[dict get $held vgate] + $step}]
+    note "held fit with the clocked tones at vgate [format %.4f [dict get $held vgate]] V: [format %.0f [dict get $check fc]] Hz; the clocked search starts at vgate [format %.4f [dict get $held start_vgate]] V"
     return $held
 }
 
 # vtune for a corner of target Hz with the doubler running, from the held setting on by secant
 # with the held slope. Leaves the clocked deck open; the last two-tone run is the check of the
 # setting, and its results are returned with the held setting's vtune as held_vtune.
-proc bench::find_setting {name target {extra {.option klu}}} {
+proc bench::find_setting {name target {extra {.option klu}} {held {}}} {
     variable vdd
     variable last
-    set held [held_vtune $name $target $extra]
+    set held [held_vtune $name $target $extra $held]
     set found [meas::search bench::corner_at $target [dict get $held vtune] [dict get $held slope] 0.0 $vdd 0.01 4]
     note "setting search for [expr {$target / 1000.0}] kHz: [llength [dict get $found history]] clocked runs from the held vgate [format %.4f [dict get $held vgate]] V, vtune and corner [dict get $found history]"
     dict set last held_vtune [dict get $held vtune]
@@ -230,9 +247,39 @@ proc bench::transimpedance {run f} {
 proc bench::open_held {name} {
     variable vdd
     set vdd [setting SIGNOFF_VDD]
-    set deck [open_deck $name ".param vgate_set=[expr {$vdd + 0.3}]\nvhold vgate 0 {vgate_set}"]
+    set lines [list ".param vgate_set=[expr {$vdd + 0.3}]" "vhold vgate 0 {vgate_set}"]
+    # Threshold probe of gm_fwd's first triode segment: the same device on vgate, with its
+    # source and drain both on the cell's X node, so it carries no current. It draws its own
+    # mismatch in a mismatch sample, so its threshold stands for the segment's only at the mean.
+    set x [core_net xgmfwd xp]
+    lappend lines "xtprobe $x vgate $x 0 sky130_fd_pr__nfet_g5v0d10v5 W=1.7 L=7.25 nf=1"
+    set deck [open_deck $name [join $lines \n]]
+    # Newton, gmin and source stepping find no operating point in the extracted channel, and
+    # ngspice's own fall-back runs only 10 us of transient, which leaves v1 and vout far from
+    # rest. Every operating point is taken from 0.3 ms of transient at 1 us steps instead,
+    # which agrees with 1 ms to 1 uV at tt (doc/failures.md).
+    session::send "optran 0 0 0 1u 0.3m 0"
     set_parameters [held_parameters]
     return $deck
+}
+
+# Name of a net of one of the core's instances as the simulator sees it: x.inst.net in the
+# schematic core, x.inst_net in the extracted one, which Magic flattens.
+proc bench::core_net {instance net} {
+    if {[extracted_core]} { return xdut.xcore.${instance}_$net }
+    return xdut.xcore.$instance.$net
+}
+
+# True when the cells that signoff supplies hold the drawn core's extraction, which is flat,
+# rather than the schematic core, which places gm_fwd as an instance of heilo_gm.
+proc bench::extracted_core {} {
+    set channel [open [setting SIGNOFF_NETLIST]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -lineanchor {^\.subckt\s+heilo_core\s.*?^\.ends} $text body]} {
+        error "the cells that signoff supplies hold no heilo_core"
+    }
+    return [expr {![regexp -nocase -lineanchor {^xgmfwd\s} $body]}]
 }
 
 proc bench::held_parameters {} {
@@ -241,21 +288,23 @@ proc bench::held_parameters {} {
 }
 
 # Triode overdrive of gm_fwd at the held vgate: vgate less its drain-side X node and its
-# threshold with body effect, from the operating point.
+# threshold with body effect, read off the probe device of open_held at the operating point.
 proc bench::overdrive {vgate} {
+    set x [core_net xgmfwd xp]
     session::send "alter vhold dc=$vgate"
     session::send "op"
-    session::send "let triode_vth = @m.xdut.xcore.xgmfwd.xmt1.msky130_fd_pr__nfet_g5v0d10v5\[vth\]"
-    set plot [write {v(xdut.xcore.xgmfwd.xp) triode_vth}]
-    set x [lindex [meas::vector $plot v(xdut.xcore.xgmfwd.xp)] 0]
+    session::send "let triode_vth = @m.xtprobe.msky130_fd_pr__nfet_g5v0d10v5\[vth\]"
+    set plot [write [list v($x) triode_vth]]
+    set xv [lindex [meas::vector $plot v($x)] 0]
     set vth [lindex [meas::vector $plot triode_vth] 0]
-    return [expr {$vgate - $x - $vth}]
+    return [expr {$vgate - $xv - $vth}]
 }
 
-proc bench::held_fit {vgate} {
+proc bench::held_fit {vgate {tones {2000 5000}}} {
+    lassign $tones f1 f2
     session::send "alter vhold dc=$vgate"
     # ac lin 2 gives a single point in ngspice, so take the ends of four
-    session::send "ac lin 4 2000 5000"
+    session::send "ac lin 4 $f1 $f2"
     set plot [write {v(outp) v(outn) v(xdut.vtp) v(xdut.vtn)}]
     set h {}
     set z {}
@@ -266,10 +315,10 @@ proc bench::held_fit {vgate} {
         lappend h [meas::ratio $out $in]
         lappend z [meas::magnitude $out]
     }
-    set fit [meas::fit_biquad 2000 [lindex $h 0] 5000 [lindex $h end]]
+    set fit [meas::fit_biquad $f1 [lindex $h 0] $f2 [lindex $h end]]
     dict set fit vgate $vgate
     # ipd carries 1 A of AC, so the output is the transimpedance
-    dict set fit tones {2000 5000}
+    dict set fit tones $tones
     dict set fit z [list [lindex $z 0] [lindex $z end]]
     return $fit
 }

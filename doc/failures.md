@@ -57,3 +57,10 @@ Each attempt was measured with the offset bench's mismatch samples at tt (held c
 2. Diode node at 12u and 18u for v1 to recover phase margin: the loop gain fell with the ratio, and the systematic v1 error grew to 14 mV at vgate = VDD.
 3. Halves of u each with a 1.2 MOhm averager, a sense triode of W = 3 um, and four grounded units per node so the diode node can run at 6u on both loops with 61 to 86 degrees: 10 mV per node and 5.4 mV between the loops at 1 sigma, 18.3 mV worst of 10 samples. The averager now limits the sense conductance (0.9 uS). The row stays open.
 - **thd bench stopped at ff_cold in CI.** With 600 MOSFETs and the tone run at a 10 ns step, the thd bench at ff_cold took more than signoff's default 30 minutes while the other benches shared the 8 cores, so thd, spur and setting_6k had no figure there (CI run of commit 1f3d1fc). The thd and range benches now allow 60 minutes; the lasting fix is a shorter bench.
+
+## Whole channel on the drawn core
+
+These were met when the whole-channel benches first took the extraction of the drawn core (signoff sim at tt, with the core listed with its layout in the channel's configuration).
+
+- **No operating point of the extracted channel.** Newton, gmin and source stepping all failed, and ngspice's fall-back, 10 us of transient, ended with v1 at 0.33 V, vout near 0 V and 248 uA of supply. A transient from that state returns to the working point within 300 us, so it was not a second operating point but an unsettled one. The held benches and the stability deck now take every operating point from 0.3 ms of transient at 1 us steps (ngspice's optran), which agrees with 1 ms to 1 uV; the schematic channel gives the same point both ways.
+- **Common mode 90 mV high and transresistance of 115 kOhm at the 3 kHz setting.** The drawn X sinks of the cells were two fingers of 2 x sink um, where the schematic has 2 x sink fingers of 2 um, and the tracking bias's unit mirrors and follower A had the same fault. LVS merges parallel fingers, so it passed, but the models are binned by finger width: each X sink carried 0.77 uA against 0.64 uA in the schematic, the CMFB had to take the excess, and its error raised v1 and vout by 90 mV, which lowered gm_fb's overdrive. The layout now draws the schematic's fingers (W/nf) for every device. The extracted channel then gives 79.5 and 79.2 kOhm, v1 and vout within 0.4 mV of each other at 991 mV, and the 6 kHz setting at vgate = 1.7683 V against 1.7688 V on the schematic (offset bench at tt, no mismatch). The core grew from 280 x 250 um to about 121,000 um2.
