@@ -69,7 +69,11 @@ proc bench::open_deck {name {extra {}}} {
     puts $channel "* heilo $name bench at [setting SIGNOFF_CORNER]"
     puts $channel ".include [setting SIGNOFF_HEADER]"
     puts $channel ".include [setting SIGNOFF_NETLIST]"
-    foreach level {heilo_front heilo} {
+    # A bench that lists heilo_core gets its extraction from signoff; the others (the budget's)
+    # take the schematic core, whose leaves signoff supplies.
+    set levels {heilo_front heilo}
+    if {![core_supplied]} { set levels {heilo_front heilo_core heilo} }
+    foreach level $levels {
         puts $channel ".include [file join $root spice $level.spice]"
     }
     puts $channel ".include [file join $root benches fixture.cir]"
@@ -270,16 +274,26 @@ proc bench::core_net {instance net} {
     return xdut.xcore.$instance.$net
 }
 
-# True when the cells that signoff supplies hold the drawn core's extraction, which is flat,
-# rather than the schematic core, which places gm_fwd as an instance of heilo_gm.
-proc bench::extracted_core {} {
+# The body of heilo_core among the cells that signoff supplies, or "" where it supplies none.
+proc bench::core_body {} {
     set channel [open [setting SIGNOFF_NETLIST]]
     set text [read $channel]
     close $channel
     if {![regexp -nocase -lineanchor {^\.subckt\s+heilo_core\s.*?^\.ends} $text body]} {
-        error "the cells that signoff supplies hold no heilo_core"
+        return ""
     }
-    return [expr {![regexp -nocase -lineanchor {^xgmfwd\s} $body]}]
+    return $body
+}
+
+proc bench::core_supplied {} {
+    return [expr {[core_body] ne ""}]
+}
+
+# True when the core is the drawn core's extraction, which is flat, rather than the schematic
+# core, which places gm_fwd as an instance of heilo_gm.
+proc bench::extracted_core {} {
+    set body [core_body]
+    return [expr {$body ne "" && ![regexp -nocase -lineanchor {^xgmfwd\s} $body]}]
 }
 
 proc bench::held_parameters {} {

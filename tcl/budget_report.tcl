@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Runs the budget bench and the offset bench's samples at tt, writes doc/budget.md and prints
-# every device's share.
+# Runs the budget bench and the offset bench's samples at tt, both on the schematic core,
+# writes doc/budget.md and prints every device's share.
 
 package require math::statistics
 
@@ -13,7 +13,7 @@ set folder build/budget
 # two commands, since --samples would sample every bench named with it
 set commands [list \
     [list signoff sim signoff/heilo.toml budget --corner tt --out $folder/budget] \
-    [list signoff sim signoff/heilo.toml offset draws --corner tt --samples $samples -j 2 --out $folder/samples]]
+    [list signoff sim signoff/heilo.toml offset_schematic draws --corner tt --samples $samples -j 2 --out $folder/samples]]
 set covered 0.999         ;# share of the variance that the document's device tables list
 set document doc/budget.md
 
@@ -97,7 +97,7 @@ if {![llength $checks]} { error "the budget run printed no finite-difference che
 set draws {}
 set shifts {}
 for {set sample 1} {$sample <= $samples} {incr sample} {
-    lappend draws [budget::read_figures [file join $folder samples spec offset tt_sample_$sample command.log] \
+    lappend draws [budget::read_figures [file join $folder samples spec offset_schematic tt_sample_$sample command.log] \
         {ios_ua vos_mv rt_held_kohm vgate_v}]
     set shift {}
     foreach row [budget::read_table [file join $folder samples spec draws tt_sample_$sample draws.tsv] {device delvto_mv}] {
