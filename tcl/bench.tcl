@@ -208,7 +208,8 @@ proc bench::held_vtune {name target {extra {.option klu}} {held {}}} {
 # and the two fits differ by a few percent, since the cells' own poles add phase that the
 # second-order fit reads as corner. A held fit with the clocked tones at the held vgate
 # measures that difference, and the clocked search starts from the vgate that it corrects
-# by the held slope, so that its first run lands near the target. Needs the held deck open.
+# by the held slope, so that its first run lands near the target. Needs the held deck open
+# and no transient run in it yet, whose save list would leave the AC without vtp and vtn.
 proc bench::clocked_start {held target} {
     set check [held_fit [dict get $held vgate] {4000 10000}]
     set step [expr {($target - [dict get $check fc]) / [dict get $held slope]}]
