@@ -16,7 +16,7 @@ proc sweep {vgate} {
 }
 
 bench::guard offset {
-    bench::open_held offset
+    bench::open_held offset 1
     set low [bench::find_held_setting 3000.0]
     set lowSweep [sweep [dict get $low vgate]]
     set high [bench::find_held_setting 6000.0]

@@ -249,15 +249,18 @@ proc bench::transimpedance {run f} {
 # The clock stands still, en is high from the start and vgate is set through its probe pin,
 # so the circuit has an operating point for .ac, .noise and .dc. The doubler's own noise
 # and ripple are left out.
-proc bench::open_held {name} {
+proc bench::open_held {name {probe 0}} {
     variable vdd
     set vdd [setting SIGNOFF_VDD]
     set lines [list ".param vgate_set=[expr {$vdd + 0.3}]" "vhold vgate 0 {vgate_set}"]
-    # Threshold probe of gm_fwd's first triode segment: the same device on vgate, with its
-    # source and drain both on the cell's X node, so it carries no current. It draws its own
-    # mismatch in a mismatch sample, so its threshold stands for the segment's only at the mean.
-    set x [core_net xgmfwd xp]
-    lappend lines "xtprobe $x vgate $x 0 sky130_fd_pr__nfet_g5v0d10v5 W=1.7 L=7.25 nf=1"
+    # With probe, a threshold probe of gm_fwd's first triode segment for bench::overdrive: the
+    # same device on vgate, with its source and drain both on the cell's X node, so it carries
+    # no current. It draws its own mismatch in a mismatch sample, so its threshold stands for
+    # the segment's only at the mean.
+    if {$probe} {
+        set x [core_net xgmfwd xp]
+        lappend lines "xtprobe $x vgate $x 0 sky130_fd_pr__nfet_g5v0d10v5 W=1.7 L=7.25 nf=1"
+    }
     set deck [open_deck $name [join $lines \n]]
     # Newton, gmin and source stepping find no operating point in the extracted channel, and
     # ngspice's own fall-back runs only 10 us of transient, which leaves v1 and vout far from
@@ -303,7 +306,8 @@ proc bench::held_parameters {} {
 }
 
 # Triode overdrive of gm_fwd at the held vgate: vgate less its drain-side X node and its
-# threshold with body effect, read off the probe device of open_held at the operating point.
+# threshold with body effect, read off the probe device of open_held (opened with probe) at the
+# operating point.
 proc bench::overdrive {vgate} {
     set x [core_net xgmfwd xp]
     session::send "alter vhold dc=$vgate"
