@@ -53,7 +53,7 @@ bench::guard thd {
     for {set attempt 1} {$attempt <= 2} {incr attempt} {
         lassign [drive $amplitude] onPd onSet
         bench::set_parameters [list vtune_set $vtune tone1 $onPd freq1 $tone tone2 0 counter1 $onSet]
-        set plot [bench::transient $stop $settle {v(outp) v(outn) v(vgate)}]
+        set plot [bench::transient $stop $settle {v(outp) v(outn)}]
         set times [meas::vector $plot time]
         set out [bench::difference $plot v(outp) v(outn)]
         set lines [lmap line [meas::dft $times $out $harmonics $settle $stop] {meas::magnitude $line}]
@@ -70,7 +70,6 @@ bench::guard thd {
     meas::whole_periods [concat $harmonics $products] $settle $stop
     set spurs [lmap line [meas::dft $times $out $products $settle $stop] {meas::magnitude $line}]
     lassign [meas::largest_line $products $spurs] spurFrequency
-    set ripple [meas::pp $times [meas::vector $plot v(vgate)] $settle $stop]
 }
 
 # FIGURES
@@ -83,6 +82,5 @@ bench::figure fc_set_khz [expr {[dict get $setting fc] / 1000.0}]
 bench::figure held_vtune_v [dict get $setting held_vtune]
 bench::figure ipd_tone_ua [expr {1e6 * $onPd}]
 bench::figure iset_tone_ua [expr {1e6 * $onSet}]
-bench::figure vgate_ripple_mv [expr {1000 * $ripple}]
 bench::figure attempts $attempt
 bench::figure held_calibrations [expr {min($calibration, 3)}]

@@ -9,7 +9,7 @@ namespace eval bench {
     variable vdd
     variable raw 0
     variable last {}
-    variable step 10e-9             ;# tone runs, where vgate ripple reaches the figures
+    variable step 20e-9             ;# tone runs: THD and spur agree with 5 ns (doc/convergence.md)
     variable fitStep 20e-9          ;# two-tone fits and settling
     variable options {}
 }
@@ -27,13 +27,14 @@ proc bench::setting {name} {
 # STEP AND OPTIONS
 
 # Largest transient step, in seconds, of a tone run or of a fit (two-tone runs and settling).
-# HEILO_STEP overrides both for make convergence.
+# HEILO_STEP overrides the tone runs' step for make convergence.
 proc bench::step {{use tone}} {
     variable step
     variable fitStep
     if {$use ni {tone fit}} { error "step: use is tone or fit, not $use" }
+    if {$use eq "fit"} { return $fitStep }
     if {![info exists ::env(HEILO_STEP)] || $::env(HEILO_STEP) eq ""} {
-        return [expr {$use eq "fit" ? $fitStep : $step}]
+        return $step
     }
     set value $::env(HEILO_STEP)
     if {![string is double -strict $value] || $value != $value || $value <= 0 || $value > 1e-6} {

@@ -7,9 +7,9 @@ source [file join $root tcl runs.tcl]
 cd $root
 
 set corner ss_cold
-set pumpLine "tran 2n 100u"
+set pumpLine "tran 10n 100u"
 set pumpSteps {10n 5n 2n 1n}
-set pumpProduct 2n
+set pumpProduct 10n
 set thdSteps {20e-9 10e-9 5e-9}
 set thdProduct $bench::step
 set folder build/convergence
@@ -41,6 +41,17 @@ foreach step $pumpSteps {
 set config [runs::overlay $folder/heilo.toml {} $benches]
 
 # RUNS
+set thdRuns {}
+foreach step $thdSteps { lappend thdRuns [list $step {}] }
+foreach options $optionSets { lappend thdRuns [list $thdProduct $options] }
+# The thd runs go side by side, one core each, while the doubler runs follow one another.
+set handles {}
+foreach entry $thdRuns {
+    lassign $entry step options
+    set label [expr {$options eq "" ? "[nanoseconds $step] ns" : "[nanoseconds $step] ns, $options"}]
+    lappend handles $label [runs::start signoff/heilo.toml thd $corner $folder/thd_[string map {{ } _ = {}} $label] \
+        [list HEILO_STEP $step HEILO_OPTIONS $options]]
+}
 set rows {}
 set failures {}
 foreach step $pumpSteps {
@@ -56,14 +67,9 @@ foreach step $pumpSteps {
     puts "pump $step: [dict get $rows pump $step]"
 }
 
-set thdRuns {}
-foreach step $thdSteps { lappend thdRuns [list $step {}] }
-foreach options $optionSets { lappend thdRuns [list $thdProduct $options] }
-foreach entry $thdRuns {
+foreach entry $thdRuns {label handle} $handles {
     lassign $entry step options
-    set label [expr {$options eq "" ? "[nanoseconds $step] ns" : "[nanoseconds $step] ns, $options"}]
-    set run [runs::sim signoff/heilo.toml thd $corner $folder/thd_[string map {{ } _ = {}} $label] \
-        [list HEILO_STEP $step HEILO_OPTIONS $options]]
+    set run [runs::finish $handle]
     set figures [dict get $run figures]
     if {$figures eq "" || ![dict exists $figures thd_db]} {
         lappend failures "the thd bench at $label gave no figures (exit [dict get $run status]): [dict get $run trouble]"
@@ -71,7 +77,7 @@ foreach entry $thdRuns {
     }
     dict set rows thd $label [dict create cpu [dict get $run cpu] step $step options $options \
         thd [runs::figure $figures thd_db] spur [runs::figure $figures spur_dbc] \
-        ripple [runs::figure $figures vgate_ripple_mv] fc [runs::figure $figures fc_set_khz] \
+        fc [runs::figure $figures fc_set_khz] \
         vtune [runs::figure $figures vtune_v]]
     puts "thd $label: [dict get $rows thd $label]"
 }
@@ -112,7 +118,7 @@ set commit [runs::commit]
 set lines {}
 lappend lines "# Time step of the clocked benches" ""
 lappend lines "The doubler switches its flying capacitors on every edge of the 500 kHz clock, and vgate takes a step of charge each time. A transient that is allowed large steps between edges integrates that step coarsely, and the error shows as ripple on vgate that is not in the circuit. We run the doubler bench and the thd bench at $corner, the corner where the error was first seen, at several largest steps, and compare each figure with the finest step." ""
-lappend lines "Agreement means ripple within 10% and THD and spur within 1 dB of the finest step. The product benches run at the step marked product. The doubler bench takes its step from its own tran line (`$pumpLine`), and the command benches from the bench code, where make convergence overrides it through HEILO_STEP and adds .option words through HEILO_OPTIONS." ""
+lappend lines "Agreement means ripple within 10% and THD and spur within 1 dB of the finest step. The product benches run at the step marked product. The doubler bench takes its step from its own tran line (`$pumpLine`), and the command benches from the bench code, where make convergence overrides the tone run's step through HEILO_STEP and adds .option words through HEILO_OPTIONS; the two-tone fits of the setting search keep their own step." ""
 lappend lines "## Doubler bench" ""
 lappend lines "| Largest step | Ripple (mV) | vgate at vtune = VDD (V) | Settling (us) | Gap (ns) | CPU (s) | Note |" "|---|---|---|---|---|---|---|"
 foreach step $pumpSteps {
@@ -124,16 +130,16 @@ foreach step $pumpSteps {
 }
 lappend lines ""
 lappend lines "## Thd bench" ""
-lappend lines "Each run is the whole bench: the held search, the clocked check runs of the 6 kHz setting and the tone run. The vgate ripple here is the peak-to-peak over the tone run's window, so it also holds the tone's own motion of vgate." ""
-lappend lines "| Largest step, options | THD (dB) | Spur (dBc) | vgate ripple (mV) | Setting (kHz) | vtune (V) | CPU (s) | Agrees |" "|---|---|---|---|---|---|---|---|"
+lappend lines "Each run is the whole bench: the held search and drive, the clocked check runs of the 6 kHz setting (at [format %g [expr {1e9 * $bench::fitStep}]] ns) and the tone run at the step named. The runs go side by side, one core each, so their CPU times are those of a loaded machine. The ripple on vgate is the doubler bench's figure, at its own step." ""
+lappend lines "| Largest step, options | THD (dB) | Spur (dBc) | Setting (kHz) | vtune (V) | CPU (s) | Agrees |" "|---|---|---|---|---|---|---|"
 foreach entry $thdRuns {
     lassign $entry step options
     set label [expr {$options eq "" ? "[nanoseconds $step] ns" : "[nanoseconds $step] ns, $options"}]
-    if {![dict exists $rows thd $label]} { lappend lines "| $label | not measured | | | | | | |"; continue }
+    if {![dict exists $rows thd $label]} { lappend lines "| $label | not measured | | | | | |"; continue }
     set row [dict get $rows thd $label]
     set note [expr {$label eq $productLabel ? " (product)" : ""}]
-    lappend lines [format "| %s%s | %.2f | %.1f | %.3f | %.3f | %.4f | %.0f | %s |" $label $note \
-        [dict get $row thd] [dict get $row spur] [dict get $row ripple] [dict get $row fc] \
+    lappend lines [format "| %s%s | %.2f | %.1f | %.3f | %.4f | %.0f | %s |" $label $note \
+        [dict get $row thd] [dict get $row spur] [dict get $row fc] \
         [dict get $row vtune] [dict get $row cpu] [yes [dict get $row agrees]]]
 }
 lappend lines ""

@@ -109,20 +109,41 @@ proc runs::agrees {value reference how limit} {
 # dict of status (the exit code), cpu (user and system seconds of signoff sim and all that it
 # started), the figures it printed (empty where none), its output and its first error line.
 proc runs::sim {config bench corner out {environment {}}} {
-    variable root
-    set timing [file join $out cpu.txt]
+    return [finish [start $config $bench $corner $out $environment]]
+}
+
+# Starts such a run in the background and returns its handle for runs::finish.
+proc runs::start {config bench corner out {environment {}}} {
     file mkdir $out
-    file delete -force $timing
+    foreach name {cpu.txt output.txt status.txt} { file delete -force [file join $out $name] }
     set command [list env {*}[lmap {name value} $environment {string cat $name = $value}] \
-        /usr/bin/time -f "%U %S" -o $timing \
+        /usr/bin/time -f "%U %S" -o [file join $out cpu.txt] \
         signoff sim $config $bench --corner $corner -j 1 --out [file join $out signoff]]
-    set status [catch {exec -ignorestderr {*}$command 2>@1} output options]
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] end]
-        if {![string is integer -strict $code]} { error "sim: $bench at $corner: $output" }
-    } else {
-        set code 0
-    }
+    set script "[join [lmap word $command {shell_quote $word}]] >[shell_quote [file join $out output.txt]] 2>&1; echo \$? >[shell_quote [file join $out status.txt]]"
+    exec sh -c $script &
+    return [dict create bench $bench corner $corner out $out]
+}
+
+proc runs::shell_quote {word} {
+    return "'[string map {' '\\''} $word]'"
+}
+
+# Waits for a run that runs::start began and returns what runs::sim returns.
+proc runs::finish {handle} {
+    set out [dict get $handle out]
+    set bench [dict get $handle bench]
+    set corner [dict get $handle corner]
+    set done [file join $out status.txt]
+    while {![file exists $done] || [file size $done] == 0} { after 5000 }
+    set channel [open $done]
+    set code [string trim [read $channel]]
+    close $channel
+    if {![string is integer -strict $code]} { error "sim: $bench at $corner left no exit code in $done" }
+    set channel [open [file join $out output.txt]]
+    set output [read $channel]
+    close $channel
+    set timing [file join $out cpu.txt]
+    if {![file exists $timing]} { error "sim: no CPU time for $bench at $corner in $timing" }
     set channel [open $timing]
     set words [lindex [split [string trim [read $channel]] "\n"] end]
     close $channel
@@ -132,9 +153,6 @@ proc runs::sim {config bench corner out {environment {}}} {
     set figures {}
     catch {set figures [figures $output $bench $corner]}
     set trouble [lindex [lsearch -all -inline -regexp [split $output "\n"] {Error|error:|too small|aborted}] 0]
-    set channel [open [file join $out output.txt] w]
-    puts $channel $output
-    close $channel
     return [dict create status $code cpu [expr {[lindex $words 0] + [lindex $words 1]}] \
         figures $figures output $output trouble $trouble]
 }
