@@ -9,7 +9,7 @@ CORNER ?= tt
 # signoff sim exits 1 for a missed row and for a bench that gave no figures alike. A missed
 # row is shown in the table and does not fail make; a row "not measured" means its bench
 # crashed or printed nothing, and fails it.
-all: netlist
+all: netlist layout
 	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/table || status=$$?; \
 	if [ ! -f $(TABLE) ]; then echo "make: signoff sim wrote no table (exit $$status)"; exit 1; fi; \
 	echo; cat $(TABLE); echo; \
@@ -34,18 +34,18 @@ test: netlist layout
 	done; \
 	exit $$failed
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-budget: netlist
+budget: netlist layout
 	tclsh tcl/budget_report.tcl
 
 # OUTSIDE CI
 # Each writes its document under doc/ and fails where a bench gave no figures.
-convergence: netlist
+convergence: netlist layout
 	CONVERGENCE_OPTIONS="$(CONVERGENCE_OPTIONS)" tclsh tcl/convergence.tcl
 
-crossings: netlist
+crossings: netlist layout
 	CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)" JOBS="$(JOBS)" tclsh tcl/crossings.tcl
 
 # LAYOUT
