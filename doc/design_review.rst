@@ -75,8 +75,8 @@ The plan was reviewed before design work started. Concrete cases were worked thr
    * - C1
      - No bench takes the rows on the extracted core. A clock wire coupling 17 fF more to outp than to outn puts 0.2 mV at 500 kHz on the output, the whole spur limit, and the schematic with estimated wire loads cannot show it. Corner, Q, THD and settling have the same gap.
      - major
-     - The core's analog configuration runs the range, thd and settle benches on the whole channel with the extracted core, at all four corners, to the same limits.
-     - Comes with the core layout (pending).
+     - The channel's configuration lists the drawn core with its layout, so every whole-channel bench (range, thd, settle, noise, offset, gain, iq, stab, thd_mm) simulates the core's extraction, with the other blocks' schematics and estimated wire loads, at all four corners and to the same limits. Simulating it found the finger-width fault of the drawn X sinks (design failures, whole channel on the drawn core).
+     - Every whole-channel row in CI; planted fault layout_fingers (the cells' X sinks drawn in wide fingers again) on rt_typ.
    * - C2
      - A settle run of 0.6 ms holds an enabled period shorter than 300 us, and its final value is taken from that period's end, so a slow tail passes.
      - major
