@@ -34,7 +34,7 @@ bench::guard thd {
     # transient takes steps far longer than a clocked one. At 2 kHz, a third of the corner, the
     # transimpedance moves by about 0.1% for 1% of corner, so the clocked run lands close to it.
     bench::open_held thd_held
-    set held [bench::clocked_start [bench::find_held_setting 6000.0] 6000.0]
+    set held [bench::find_held_setting 6000.0]
     set amplitude [expr {$fullScale / [lindex [dict get $held z] 0]}]
     bench::set_parameters [list vgate_set [dict get $held vgate] tone2 0]
     for {set calibration 1} {$calibration <= 3} {incr calibration} {

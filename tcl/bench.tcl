@@ -196,26 +196,10 @@ proc bench::held_vtune {name target {extra {.option klu}} {held {}}} {
     if {$held eq ""} {
         open_held ${name}_held
         set held [find_held_setting $target]
-        set held [clocked_start $held $target]
         session::stop
     }
     open_deck $name $extra
-    set vgate [expr {[dict exists $held start_vgate] ? [dict get $held start_vgate] : [dict get $held vgate]}]
-    dict set held vtune [expr {min($vdd, max(0.0, $vgate - $vdd))}]
-    return $held
-}
-
-# The clocked search fits with tones of 4 and 10 kHz and the held search with 2 and 5 kHz,
-# and the two fits differ by a few percent, since the cells' own poles add phase that the
-# second-order fit reads as corner. A held fit with the clocked tones at the held vgate
-# measures that difference, and the clocked search starts from the vgate that it corrects
-# by the held slope, so that its first run lands near the target. Needs the held deck open
-# and no transient run in it yet, whose save list would leave the AC without vtp and vtn.
-proc bench::clocked_start {held target} {
-    set check [held_fit [dict get $held vgate] {4000 10000}]
-    set step [expr {($target - [dict get $check fc]) / [dict get $held slope]}]
-    dict set held start_vgate [expr {[dict get $held vgate] + $step}]
-    note "held fit with the clocked tones at vgate [format %.4f [dict get $held vgate]] V: [format %.0f [dict get $check fc]] Hz; the clocked search starts at vgate [format %.4f [dict get $held start_vgate]] V"
+    dict set held vtune [expr {min($vdd, max(0.0, [dict get $held vgate] - $vdd))}]
     return $held
 }
 
