@@ -98,7 +98,7 @@ set draws {}
 set shifts {}
 for {set sample 1} {$sample <= $samples} {incr sample} {
     lappend draws [budget::read_figures [file join $folder samples spec offset_schematic tt_sample_$sample command.log] \
-        {ios_ua vos_mv rt_held_kohm vgate_v}]
+        {ios_ua vos_mv rt_3k_kohm vgate_3k_v}]
     set shift {}
     foreach row [budget::read_table [file join $folder samples spec draws tt_sample_$sample draws.tsv] {device delvto_mv}] {
         dict set shift [dict get $row device] [dict get $row delvto_mv]
@@ -164,7 +164,7 @@ set lowest [expr {$spread * sqrt($degrees / [chi_square $degrees 0.975])}]
 set highest [expr {$spread * sqrt($degrees / [chi_square $degrees 0.025])}]
 set error [expr {$spread / sqrt($samples)}]
 set nominal [dict get $figures ios_nominal_ua]
-set resistances [lmap draw $draws { dict get $draw rt_held_kohm }]
+set resistances [lmap draw $draws { dict get $draw rt_3k_kohm }]
 set inside [expr {$sigma >= $lowest && $sigma <= $highest}]
 
 # each sample's offset from the budget's sensitivities and that sample's threshold shifts
@@ -201,8 +201,8 @@ set sampleTable {}
 for {set sample 1} {$sample <= $samples} {incr sample} {
     set draw [lindex $draws [expr {$sample - 1}]]
     lappend sampleTable [list $sample [figure [dict get $draw ios_ua]] [format %.1f [dict get $draw vos_mv]] \
-        [format %.1f [lindex $predictions [expr {$sample - 1}]]] [format %.1f [dict get $draw rt_held_kohm]] \
-        [format %.4f [dict get $draw vgate_v]]]
+        [format %.1f [lindex $predictions [expr {$sample - 1}]]] [format %.1f [dict get $draw rt_3k_kohm]] \
+        [format %.4f [dict get $draw vgate_3k_v]]]
 }
 
 set text "# Offset and noise budget
