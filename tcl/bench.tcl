@@ -246,14 +246,45 @@ proc bench::open_held {name {probe 0}} {
         set x [core_net xgmfwd xp]
         lappend lines "xtprobe $x vgate $x 0 sky130_fd_pr__nfet_g5v0d10v5 W=1.7 L=7.25 nf=1"
     }
-    set deck [open_deck $name [join $lines \n]]
-    # Newton, gmin and source stepping find no operating point in the extracted channel, and
-    # ngspice's own fall-back runs only 10 us of transient, which leaves v1 and vout far from
-    # rest. Every operating point is taken from 0.3 ms of transient at 1 us steps instead,
-    # which agrees with 1 ms to 1 uV at tt (doc/failures.md).
+    # FIRST OPERATING POINT
+    # From ngspice's own start, Newton, gmin and source stepping find no operating point of
+    # the extracted channel, and its fall-back, 10 us of transient, leaves v1 and vout far
+    # from rest. The first point comes from 0.3 ms of transient at 1 us steps, which agrees
+    # with 1 ms to 1 uV at tt, and every node of it becomes a nodeset of the deck, from which
+    # Newton converges in a few iterations over the held benches' range of vgate. The
+    # transient stays as the fall-back (doc/failures.md).
+    open_deck ${name}_start [join $lines \n]
     session::send "optran 0 0 0 1u 0.3m 0"
     set_parameters [held_parameters]
+    session::send "op"
+    set nodesets [nodesets [write all]]
+    session::stop
+    set deck [open_deck $name [join [concat $lines $nodesets] \n]]
+    session::send "optran 1 1 1 1u 0.3m 0"
+    set_parameters [held_parameters]
     return $deck
+}
+
+# .nodeset lines, eight nodes a line, for every node voltage of an operating-point plot.
+proc bench::nodesets {plot} {
+    if {[dict get $plot plot] ne "Operating Point"} {
+        error "nodesets: expected an operating point, found [dict get $plot plot]"
+    }
+    set words {}
+    foreach name [dict get $plot names] {
+        if {![regexp {^v\(([^()#]+)\)$} $name -> node]} continue
+        set value [lindex [meas::vector $plot $name] 0]
+        if {![string is double -strict $value] || $value != $value} {
+            error "nodesets: $name is $value"
+        }
+        lappend words [format "v(%s)=%.7g" $node $value]
+    }
+    if {[llength $words] < 100} { error "nodesets: only [llength $words] node voltages in the plot" }
+    set lines {}
+    for {set first 0} {$first < [llength $words]} {incr first 8} {
+        lappend lines ".nodeset [join [lrange $words $first [expr {$first + 7}]]]"
+    }
+    return $lines
 }
 
 # Name of a net of one of the core's instances as the simulator sees it: x.inst.net in the

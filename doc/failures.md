@@ -62,7 +62,7 @@ Each attempt was measured with the offset bench's mismatch samples at tt (held c
 
 These were met when the whole-channel benches first took the extraction of the drawn core (signoff sim at tt, with the core listed with its layout in the channel's configuration).
 
-- **No operating point of the extracted channel.** Newton, gmin and source stepping all failed, and ngspice's fall-back, 10 us of transient, ended with v1 at 0.33 V, vout near 0 V and 248 uA of supply. A transient from that state returns to the working point within 300 us, so it was not a second operating point but an unsettled one. The held benches and the stability deck now take every operating point from 0.3 ms of transient at 1 us steps (ngspice's optran), which agrees with 1 ms to 1 uV; the schematic channel gives the same point both ways.
+- **No operating point of the extracted channel.** Newton, gmin and source stepping all failed, and ngspice's fall-back, 10 us of transient, ended with v1 at 0.33 V, vout near 0 V and 248 uA of supply. A transient from that state returns to the working point within 300 us, so it was not a second operating point but an unsettled one. Taking every operating point from 0.3 ms of transient (ngspice's optran) gave the working point, but cost 12 s an analysis, four minutes a mismatch sample of the offset bench, and its DC sweep read 79.5 kOhm at the 3 kHz setting against 78.4 kOhm from converged points. The held benches now take one point from that transient, write every node of it as a nodeset of a fresh deck, and Newton converges from there in a few iterations for every later analysis; the transient stays as the fall-back. The stability deck, which runs one AC analysis, takes its point from the transient.
 - **Common mode 90 mV high and transresistance of 115 kOhm at the 3 kHz setting.** The drawn X sinks of the cells were two fingers of 2 x sink um, where the schematic has 2 x sink fingers of 2 um, and the tracking bias's unit mirrors and follower A had the same fault. LVS merges parallel fingers, so it passed, but the models are binned by finger width: each X sink carried 0.77 uA against 0.64 uA in the schematic, the CMFB had to take the excess, and its error raised v1 and vout by 90 mV, which lowered gm_fb's overdrive. The layout now draws the schematic's fingers (W/nf) for every device. The extracted channel then gives 79.5 and 79.2 kOhm, v1 and vout within 0.4 mV of each other at 991 mV, and the 6 kHz setting at vgate = 1.7683 V against 1.7688 V on the schematic (offset bench at tt, no mismatch). The core grew from 280 x 250 um to about 121,000 um2.
 - **A tone-matched start did not shorten the thd bench's clocked search.** The held setting's vtune lands the first clocked two-tone run about 6% above 6 kHz, so the search takes two clocked runs. Starting instead from a held fit at the clocked tones (4 and 10 kHz) landed 5.4% below (5676 Hz at tt): the tones account for only half of the difference, and the clocked run reads the rest. The search starts from the held setting again.
 - **An enabled start did not shorten the range bench.** Starting the low-end run enabled, from a transient operating point with the clock stopped, and fitting after 0.5 ms gave 1.41 kHz and Q 0.72 at tt against 1.27 kHz and 0.67 after the 1.2 ms start-up, and a misfit of 0.2 at ss_hot: the doubler and the tracking bias still had to settle from the stopped clock. The low end keeps its 1.2 ms.
