@@ -98,6 +98,7 @@ make sim BENCH=range CORNER=tt
 make budget # each device's share of the offset and the noise at tt, into doc/budget.md
 make convergence  # the doubler and thd benches at ss_cold at several time steps, into doc/convergence.md
 make crossings    # the short block benches, range and thd at the crossings, into doc/crossings.md
+make crossings JOBS=6      # six crossings side by side, one core each (JOBS defaults to 2)
 make crossings CROSSINGS=ss_cold_hv_rclow CROSSING_BENCHES=gmdc JOBS=1   # a trial on part of the set
 make layout # draw the core into build/layout/heilo_core.gds
 make layout-png # and its picture, doc/heilo_core.png
