@@ -39,10 +39,14 @@ bench::guard budget {
     # OFFSET AT 3 kHz
     set slow [bench::find_held_setting 3000.0]
     session::send "dc ipd 2u 3u 0.5u"
-    set out [bench::difference [bench::write {v(outp) v(outn)}] v(outp) v(outn)]
+    set plot [bench::write {v(outp) v(outn) i(vpin_pd) i(vpin_set)}]
+    set out [bench::difference $plot v(outp) v(outn)]
     if {[llength $out] != 3} { error "the sweep gave [llength $out] points, not 3" }
     set transresistance [expr {([lindex $out 2] - [lindex $out 0]) / 1e-6}]
     set vos [lindex $out 1]
+    # the offset as the offset bench takes it, at equal pin currents: the iset pin draws
+    # about 90 nA more than ipd at equal sources, which the raw output at 2.5 uA holds
+    set pinned [meas::held_offset $out [meas::vector $plot i(vpin_pd)] [meas::vector $plot i(vpin_set)] $out $out]
 
     # sens leaves the kit's devices unusable, so it runs in an ngspice of its own on the same deck
     set preamble [lmap {name value} [bench::held_parameters] { string cat "alterparam $name=$value" }]
@@ -111,7 +115,7 @@ budget::write_table [file join $folder noise.tsv] {device block model noise_uv} 
 # FIGURES
 set shares [dict values [dict map {path device} $devices { dict get $device share }]]
 bench::figure ios_sigma_ua [expr {1e6 * [budget::rss $shares]}]
-bench::figure ios_nominal_ua [expr {-1e6 * $vos / $transresistance}]
+bench::figure ios_nominal_ua [expr {1e6 * [dict get $pinned ios]}]
 bench::figure rt_held_kohm [expr {$transresistance / 1000.0}]
 bench::figure vgate_slow_v [dict get $slow vgate]
 bench::figure fc_slow_khz [expr {[dict get $slow fc] / 1000.0}]
@@ -119,6 +123,6 @@ bench::figure vn_uv [expr {1e6 * sqrt([dict get $noise total])}]
 bench::figure vgate_fast_v [dict get $fast vgate]
 bench::figure fc_fast_khz [expr {[dict get $fast fc] / 1000.0}]
 bench::figure mosfets [dict size $devices]
-bench::figure vos_nominal_mv [expr {1e3 * $vos}]
+bench::figure vos_nominal_mv [expr {1e3 * [dict get $pinned vos]}]
 bench::note "offset: threshold mismatch of the MOSFETs alone; resistor and capacitor mismatch are left out"
 bench::note "noise: a .noise estimate on the held circuit; the doubler's own noise and ripple are left out"
