@@ -77,6 +77,8 @@ The core is drawn as one cell, heilo_core, by layout/heilo_core.tcl, which place
 - Two rows above them hold the 32 triode segments of the three cells and of the bias replica (A to D), as ABCDDCBA and DCBAABCD from the axis outward on both sides, with a dummy at each end. Every chain has its centroid on the axis, and each row's vgate track runs between two grounded tracks.
 - The tracking bias takes the next three rows. Each cell then takes four: followers and X sinks, bias sinks, follower sources, and the flipped-follower and output mirrors. A cell's p half is on the left, its n half mirrored on the right, and its shared bias devices sit on the axis.
 - Nets are joined on metal3 tracks over each row and metal4 links between the rows. The supplies run on metal1 rails over tap strips between the rows and on metal4 buses at both edges.
+- Every device is drawn in the schematic's fingers (W/nf). The models are binned by finger width, and LVS merges parallel fingers, so a mirror drawn in wider fingers than its reference passes LVS with a wrong ratio: the cells' X sinks, drawn so at first, carried a fifth more current in the extraction. The planted fault layout_fingers puts that back and must fail rt_typ.
+- The X sinks' eight fingers of 2 um at L = 8 um set the width of the cell rows, and the core is about twice as wide as it is tall.
 
 signoff/core.toml checks the drawn core alone against spice/heilo_core.spice and the leaf netlists of heilo_gm, heilo_gbias, heilo_clkgen and heilo_doubler. Its row g_ratio is the G of gm_fb against that of gm_fwd in the extracted core, with the clock held, ib at the 0.5 uA that heilo_bias gives it, and vgate at 1.5 VDD, over 30 mismatch samples at tt. Q follows the square root of that ratio. The figures below are from `signoff run signoff/core.toml -j 2` on commit cabe78b, which ended in SIGNOFF PASS. In that run build/netlist held the final heilo_gm and heilo_gbias netlists of the design, whose schematics are not yet in cells/ at that commit, so a clean clone of it fails lvs until they are.
 
@@ -92,7 +94,7 @@ signoff/core.toml checks the drawn core alone against spice/heilo_core.spice and
 ## Use
 
 ```
-make        # netlist every leaf schematic and print the typical results table
+make        # netlist every leaf schematic, draw the core and print the typical results table
 make test   # the measurement code's tests, then signoff run on each configuration in signoff/
 make sim BENCH=range CORNER=tt
 make budget # each device's share of the offset and the noise at tt, into doc/budget.md
@@ -104,11 +106,13 @@ make layout # draw the core into build/layout/heilo_core.gds
 make layout-png # and its picture, doc/heilo_core.png
 ```
 
-The tone runs of the clocked benches take a largest time step of 10 ns and their two-tone fits and settling runs 20 ns, from the convergence study in doc/convergence.md. HEILO_STEP (in seconds) and HEILO_OPTIONS (.option words) override the step and add options for that study alone. make convergence and make crossings run outside CI, on at most two cores, through an overlay configuration under build/ that includes signoff/heilo.toml and adds the doubler copies or the crossing corners.
+The tone runs, two-tone fits and settling runs of the clocked benches take a largest time step of 20 ns, and the doubler bench 10 ns, from the convergence study in doc/convergence.md (make convergence on commit 70ee4ef at ss_cold: THD within 0.01 dB and spur within 0.4 dB of 5 ns, ripple within 5% of 1 ns). HEILO_STEP (in seconds) and HEILO_OPTIONS (.option words) override the tone runs' step and add options for that study alone. make convergence and make crossings run outside CI, through an overlay configuration under build/ that includes signoff/heilo.toml and adds the doubler copies or the crossing corners; the study runs its three thd steps side by side, and make crossings runs JOBS crossings at once, one core each.
+
+Every bench of the whole channel lists heilo_core, which signoff/heilo.toml gives with its layout, so signoff simulates the drawn core's extraction there, with the other blocks' schematics and estimated wire loads between them. The held benches take their first operating point from 0.3 ms of transient, since Newton finds none from ngspice's own start in the extracted channel, and every later one by Newton from that point's nodesets. The budget, its mismatch draws and the offset_schematic bench take the schematic core instead, whose devices keep their names.
 
 Each leaf cell is an xschem schematic, cells/NAME/NAME.sch with its symbol, and is edited in xschem. `make netlist` writes build/netlist/NAME.spice from it and fails on any non-zero xschem exit, a missing netlist or a missing symbol. The levels above them are SPICE in spice/. The benches are in benches/, and the measurement code they share is in tcl/.
 
-The typical table comes from `signoff sim signoff/heilo.toml $(BENCHES) --corner tt --out build/table`, with the benches listed in BENCHES in the Makefile, and make prints the build/table/spec/table.md that it writes. The offset bench runs its 30 mismatch samples there too, about 12 minutes on one core, and the thd_mm bench its 10. signoff sim exits 1 both when a row is missed and when a bench fails to run, and 2 when it cannot read the configuration or does not know a bench. make tells the first two apart by the table's Status column, where the rows of a bench that crashed or printed nothing read "not measured". Every bench of the table has at least one row, so a crash always shows there.
+The typical table comes from `signoff sim signoff/heilo.toml $(BENCHES) --corner tt --out build/table`, with the benches listed in BENCHES in the Makefile, and make prints the build/table/spec/table.md that it writes. The offset bench runs its 30 mismatch samples there too, and the thd_mm bench its 10. signoff sim exits 1 both when a row is missed and when a bench fails to run, and 2 when it cannot read the configuration or does not know a bench. make tells the first two apart by the table's Status column, where the rows of a bench that crashed or printed nothing read "not measured". Every bench of the table has at least one row, so a crash always shows there.
 
 GNU make exits 0 or 2. On a failure it prints the reason and the failed step's own status (`Error 1`).
 
