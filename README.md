@@ -78,7 +78,7 @@ The core is drawn as one cell, heilo_core, by layout/heilo_core.tcl, which place
 - The tracking bias takes the next three rows. Each cell then takes four: followers and X sinks, bias sinks, follower sources, and the flipped-follower and output mirrors. A cell's p half is on the left, its n half mirrored on the right, and its shared bias devices sit on the axis.
 - Nets are joined on metal3 tracks over each row and metal4 links between the rows. The supplies run on metal1 rails over tap strips between the rows and on metal4 buses at both edges.
 - Every device is drawn in the schematic's fingers (W/nf). The models are binned by finger width, and LVS merges parallel fingers, so a mirror drawn in wider fingers than its reference passes LVS with a wrong ratio: the cells' X sinks, drawn so at first, carried a fifth more current in the extraction. The planted fault layout_fingers puts that back and must fail rt_typ.
-- The X sinks' eight fingers of 2 um at L = 8 um set the width of the cell rows, and the core is about twice as wide as it is tall.
+- The X sinks' eight fingers of 2 um at L = 8 um set the width of the cell rows: the core is 448 x 270 um (120,904 um2, from its GDS at commit aabf57f), where it was 280 x 250 um with the wider fingers.
 
 signoff/core.toml checks the drawn core alone against spice/heilo_core.spice and the leaf netlists of heilo_gm, heilo_gbias, heilo_clkgen and heilo_doubler. Its row g_ratio is the G of gm_fb against that of gm_fwd in the extracted core, with the clock held, ib at the 0.5 uA that heilo_bias gives it, and vgate at 1.5 VDD, over 30 mismatch samples at tt. Q follows the square root of that ratio. The figures below are from `signoff run signoff/core.toml -j 2` on commit cabe78b, which ended in SIGNOFF PASS. In that run build/netlist held the final heilo_gm and heilo_gbias netlists of the design, whose schematics are not yet in cells/ at that commit, so a clean clone of it fails lvs until they are.
 
