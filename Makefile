@@ -46,7 +46,7 @@ convergence: netlist layout
 	CONVERGENCE_OPTIONS="$(CONVERGENCE_OPTIONS)" tclsh tcl/convergence.tcl
 
 crossings: netlist layout
-	CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)" JOBS="$(JOBS)" tclsh tcl/crossings.tcl
+	CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)" JOBS="$(JOBS)" CROSSINGS_REUSE="$(CROSSINGS_REUSE)" tclsh tcl/crossings.tcl
 
 # LAYOUT
 # Magic draws into an empty folder, so no old .mag is ever read back.

@@ -54,7 +54,8 @@ proc runs::deck_with {source target old new} {
 # FIGURES
 
 # Figures of one bench at one corner from signoff sim's summary line ("pump tt: a=1, b=2").
-# A name printed more than once keeps every value, in order.
+# A name printed more than once keeps every value, in order; signoff sim sums up a figure that
+# a bench printed several times as its least and greatest value (a=1..3), which keeps both.
 proc runs::figures {text bench corner} {
     set found {}
     set seen 0
@@ -65,10 +66,18 @@ proc runs::figures {text bench corner} {
             if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
                 error "figures: '$pair' in the line of $bench at $corner is not name=value"
             }
-            if {![string is double -strict $value] || $value != $value} {
-                error "figures: $name of $bench at $corner is $value, not a number"
+            set values [list $value]
+            regexp {^([^.]*(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)\.\.(.+)$} $value -> least greatest
+            if {[info exists least]} {
+                set values [list $least $greatest]
+                unset least greatest
             }
-            dict lappend found $name $value
+            foreach value $values {
+                if {![string is double -strict $value] || $value != $value} {
+                    error "figures: $name of $bench at $corner is $value, not a number"
+                }
+                dict lappend found $name $value
+            }
         }
     }
     if {$seen == 0} { error "figures: signoff sim printed no line for $bench at $corner" }

@@ -25,6 +25,15 @@ test figures-repeated "a figure printed twice keeps both values, and the worst p
         [runs::figure $figures t_us min] [runs::figure $swapped t_us min]
 } -result {{62.8 71.2} 71.2 71.2 62.8 62.8}
 
+test figures-range "a figure that signoff sim sums up as least..greatest keeps both ends" -body {
+    set figures [runs::figures "range tt: fc_lo_khz=1.2725, cm_diff_mv=0.22199..0.46865, t_us=-1.5e-3..2e+01" range tt]
+    list [dict get $figures fc_lo_khz] [dict get $figures cm_diff_mv] [dict get $figures t_us]
+} -result {1.2725 {0.22199 0.46865} {-1.5e-3 2e+01}}
+
+test figures-range-garbled "a range with a garbled end fails" -body {
+    runs::figures "range tt: cm_diff_mv=0.2..x" range tt
+} -returnCodes error -match glob -result {figures: cm_diff_mv of range at tt is x*}
+
 test figures-other-corner "a line of another corner is not read" -body {
     runs::figures $printed pump tt
 } -returnCodes error -match glob -result {figures: signoff sim printed no line for pump at tt}

@@ -102,6 +102,7 @@ make convergence  # the doubler and thd benches at ss_cold at several time steps
 make crossings    # the short block benches, range and thd at the crossings, into doc/crossings.md
 make crossings JOBS=6      # six crossings side by side, one core each (JOBS defaults to 2)
 make crossings CROSSINGS=ss_cold_hv_rclow CROSSING_BENCHES=gmdc JOBS=1   # a trial on part of the set
+make crossings CROSSINGS_REUSE=1   # rewrite doc/crossings.md from the finished runs under build/crossings
 make layout # draw the core into build/layout/heilo_core.gds
 make layout-png # and its picture, doc/heilo_core.png
 ```
