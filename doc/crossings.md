@@ -7,13 +7,11 @@ The crossings are corners of an overlay configuration, build/crossings/heilo.tom
 | Crossing | Process | VDD (V) | Temperature (C) | res, cap | Run |
 |---|---|---|---|---|---|
 | ss_cold_hv_rclow | ss | 1.65 | 0 | low | yes |
-| ff_hot_lv_rchigh | ff | 1.35 | 70 | high | not run |
-| ss_cold_rclow | ss | 1.35 | 0 | low | not run |
-| ss_hot_rclow | ss | 1.35 | 70 | low | not run |
-| ff_cold_rchigh | ff | 1.65 | 0 | high | not run |
-| ss_cold_hv_rchigh | ss | 1.65 | 0 | high | not run |
-
-Benches not run: start, nodes, pump, stab, range, thd.
+| ff_hot_lv_rchigh | ff | 1.35 | 70 | high | yes |
+| ss_cold_rclow | ss | 1.35 | 0 | low | yes |
+| ss_hot_rclow | ss | 1.35 | 70 | low | yes |
+| ff_cold_rchigh | ff | 1.65 | 0 | high | yes |
+| ss_cold_hv_rchigh | ss | 1.65 | 0 | high | yes |
 
 ## ss_cold_hv_rclow
 
@@ -21,14 +19,210 @@ signoff sim's table at this crossing:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| follower source (X) level of heilo_gm, inputs at vcm | at least 380, at most 420 | 484.87 | mV | ss_cold_hv_rclow | 484.87 | 484.87 | missed on the schematic |
-| least Vds - Vdsat of the X sinks of heilo_gm with both inputs 80 mV below vcm | at least 0 | 325.04 | mV | ss_cold_hv_rclow | 325.04 | 325.04 | met on the schematic |
+| corner (-3 dB) of the gm-C low-pass at vtune = 0, whole channel on transistors, doubler running | at most 3 | 0.90485 | kHz | ss_cold_hv_rclow | 0.90485 | 0.90485 | met on the schematic |
+| corner (-3 dB) of the gm-C low-pass at vtune = VDD, whole channel on transistors, doubler running | at least 6 | 30.518 | kHz | ss_cold_hv_rclow | 30.518 | 30.518 | met on the schematic |
+| Q at vtune = 0 (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.65097 |  | ss_cold_hv_rclow | 0.65097 | 0.65097 | met on the schematic |
+| Q at vtune = VDD (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.74007 |  | ss_cold_hv_rclow | 0.74007 | 0.74007 | met on the schematic |
+| THD at 200 mV peak differential output, 2 kHz, 6 kHz setting, doubler running | at most -36 | -62.565 | dB | ss_cold_hv_rclow | -62.565 | -62.565 | met on the schematic |
+| THD, stretch goal, same run | at most -42 | -62.565 | dB | ss_cold_hv_rclow | -62.565 | -62.565 | met on the schematic (stretch) |
+| largest doubler clock line (k x 500 kHz) against the 200 mV full scale, same run | at most -60 | -119.94 | dBc | ss_cold_hv_rclow | -119.94 | -119.94 | met on the schematic |
+| phase margin of each transimpedance loop with the photodiode capacitance | at least 60 | 74.965 | deg | ss_cold_hv_rclow | 74.965 | 106.92 | met on the schematic |
+| phase margin of the transimpedance output common-mode servo | at least 45 | 62.851 | deg | ss_cold_hv_rclow | 62.851 | 66.502 | met on the schematic |
+| phase margin of each filter common-mode loop, at both tuning ends | at least 45 | 53.526 | deg | ss_cold_hv_rclow | 53.526 | 86.458 | met on the schematic |
+| bias start-up to within 5% of final, from enable and from a supply ramp | at most 20 | 10 | us | ss_cold_hv_rclow | 9.6338 | 10 | met on the schematic |
+| follower source (X) level of heilo_gm, inputs at vcm | at least 380, at most 420 | 487.51 | mV | ss_cold_hv_rclow | 487.51 | 487.51 | missed on the schematic |
+| least Vds - Vdsat of the X sinks of heilo_gm with both inputs 80 mV below vcm | at least 0 | 298.34 | mV | ss_cold_hv_rclow | 298.34 | 298.34 | met on the schematic |
+| conductance per side on v1: four transconductor outputs and the v1 CMFB | at most 12 | 1.1862 | nS | ss_cold_hv_rclow | 1.1862 | 1.1862 | met on the schematic |
+| conductance per side on vout: one transconductor output and the vout CMFB | at most 40 | 0.31236 | nS | ss_cold_hv_rclow | 0.31236 | 0.31236 | met on the schematic |
+| common mode of v1 against that of vout, at both tuning ends | at most 10 | 2.6593 | mV | ss_cold_hv_rclow | 1.9225 | 2.6593 | met on the schematic |
+| corner of the search's last two-tone run, the check of the 6 kHz setting | at least 5.94, at most 6.06 | 6.0083 | kHz | ss_cold_hv_rclow | 6.0083 | 6.0083 | met on the schematic |
+| peak-to-peak ripple on vgate (budget) | at most 5 | 4.923 | mV | ss_cold_hv_rclow | 4.923 | 4.923 | met on the schematic (stretch) |
 
 | Bench | Figures |
 |---|---|
-| gmdc | x_mv 484.87; sink_margin_mv 325.04 |
+| start | t_us 9.6338, 10; ib_ua 0.61094; vcm_v 1.1528 |
+| gmdc | x_mv 487.51; sink_margin_mv 298.34 |
+| nodes | g_out_ns 0.25212; g_cmfb1_ns 0.17775; g_cmfb2_ns 0.060238; g_v1_ns 1.1862; g_vout_ns 0.31236 |
+| pump | level_lo 1.6418; level_hi 3.2926; pp_lo 0.004923; pp_hi 0.0043467; park_lo -3.3994e-14; park_hi -1.2688e-14; iin_park -3.5263e-12; idd_park -9.8125e-11; idd_run -1.5739e-06; rail 1.65; fall1 9.9304e-05; rise2 9.9325e-05; fall2 9.8303e-05; rise1 9.8327e-05; vgate_lo_v 1.6418; vgate_hi_v 3.2926; ripple_lo_mv 4.923; ripple_hi_mv 4.3467; ripple_mv 4.923; settle_lo_us 32.337; settle_hi_us 39.329; settle_us 39.329; idd_ua 1.5739; gap_ns 21.13; vgate_park_mv 3.3994e-11; iin_park_na 0.0035263; idd_park_na 0.098125 |
+| stab | ph_pd_1 -104.95; ph_set_1 -80.306; ph_cm_1 -117.15; servo_fu_1 2.3594e+05; tia_pm_deg 74.965, 106.92; servo_pm_deg 62.851, 66.502; ph_pd_2 -105.04; ph_set_2 -73.083; ph_cm_2 -115.31; servo_fu_2 2.2472e+05; ph_pd_3 -93.215; ph_set_3 -80.465; ph_cm_3 -113.5; servo_fu_3 2.2054e+05; ph_pd_4 -93.264; ph_set_4 -73.162; ph_cm_4 -114.13; servo_fu_4 2.2743e+05; ph_v1_1 -105.33; ph_out_1 -93.542; cmfb_fu_1 42833; cmfb_pm_deg 53.526, 86.458; ph_v1_2 -126.47; ph_out_2 -94.973; cmfb_fu_2 1.9516e+05 |
+| range | fc_lo_khz 0.90485; q_lo 0.65097; fc_hi_khz 30.518; q_hi 0.74007; h0_lo 1.8787; h0_hi 1.9972; v1_cm_mv 1143.2, 1147.8; vout_cm_mv 1145.9, 1149.7; cm_diff_mv 1.9225, 2.6593 |
+| thd | thd_db -62.565; spur_dbc -119.94; spur_khz 502; fund_mv 198.91; vtune_v 0.23078; fc_set_khz 6.0083; held_vtune_v 0.22477; ipd_tone_ua 2.4; iset_tone_ua 0.68042; attempts 1; held_calibrations 1 |
+
+## ff_hot_lv_rchigh
+
+signoff sim's table at this crossing:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| corner (-3 dB) of the gm-C low-pass at vtune = 0, whole channel on transistors, doubler running | at most 3 | 0.99997 | kHz | ff_hot_lv_rchigh | 0.99997 | 0.99997 | met on the schematic |
+| corner (-3 dB) of the gm-C low-pass at vtune = VDD, whole channel on transistors, doubler running | at least 6 | 16.178 | kHz | ff_hot_lv_rchigh | 16.178 | 16.178 | met on the schematic |
+| Q at vtune = 0 (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.71387 |  | ff_hot_lv_rchigh | 0.71387 | 0.71387 | met on the schematic |
+| Q at vtune = VDD (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.81393 |  | ff_hot_lv_rchigh | 0.81393 | 0.81393 | missed on the schematic |
+| THD at 200 mV peak differential output, 2 kHz, 6 kHz setting, doubler running | at most -36 | -52.244 | dB | ff_hot_lv_rchigh | -52.244 | -52.244 | met on the schematic |
+| THD, stretch goal, same run | at most -42 | -52.244 | dB | ff_hot_lv_rchigh | -52.244 | -52.244 | met on the schematic (stretch) |
+| largest doubler clock line (k x 500 kHz) against the 200 mV full scale, same run | at most -60 | -124.88 | dBc | ff_hot_lv_rchigh | -124.88 | -124.88 | met on the schematic |
+| phase margin of each transimpedance loop with the photodiode capacitance | at least 60 | 76.135 | deg | ff_hot_lv_rchigh | 76.135 | 107.1 | met on the schematic |
+| phase margin of the transimpedance output common-mode servo | at least 45 | 64.329 | deg | ff_hot_lv_rchigh | 64.329 | 68.901 | met on the schematic |
+| phase margin of each filter common-mode loop, at both tuning ends | at least 45 | 57.615 | deg | ff_hot_lv_rchigh | 57.615 | 84.138 | met on the schematic |
+| bias start-up to within 5% of final, from enable and from a supply ramp | at most 20 | 10 | us | ff_hot_lv_rchigh | 9.6702 | 10 | met on the schematic |
+| follower source (X) level of heilo_gm, inputs at vcm | at least 380, at most 420 | 331.7 | mV | ff_hot_lv_rchigh | 331.7 | 331.7 | missed on the schematic |
+| least Vds - Vdsat of the X sinks of heilo_gm with both inputs 80 mV below vcm | at least 0 | 147.94 | mV | ff_hot_lv_rchigh | 147.94 | 147.94 | met on the schematic |
+| conductance per side on v1: four transconductor outputs and the v1 CMFB | at most 12 | 0.78172 | nS | ff_hot_lv_rchigh | 0.78172 | 0.78172 | met on the schematic |
+| conductance per side on vout: one transconductor output and the vout CMFB | at most 40 | 0.20863 | nS | ff_hot_lv_rchigh | 0.20863 | 0.20863 | met on the schematic |
+| common mode of v1 against that of vout, at both tuning ends | at most 10 | 1.4093 | mV | ff_hot_lv_rchigh | 0.9483 | 1.4093 | met on the schematic |
+| corner of the search's last two-tone run, the check of the 6 kHz setting | at least 5.94, at most 6.06 | 5.9984 | kHz | ff_hot_lv_rchigh | 5.9984 | 5.9984 | met on the schematic |
+| peak-to-peak ripple on vgate (budget) | at most 5 | 0.59616 | mV | ff_hot_lv_rchigh | 0.59616 | 0.59616 | met on the schematic (stretch) |
+
+| Bench | Figures |
+|---|---|
+| start | t_us 9.6702, 10; ib_ua 0.39479; vcm_v 0.86292 |
+| gmdc | x_mv 331.7; sink_margin_mv 147.94 |
+| nodes | g_out_ns 0.16061; g_cmfb1_ns 0.13927; g_cmfb2_ns 0.048017; g_v1_ns 0.78172; g_vout_ns 0.20863 |
+| pump | level_lo 1.3438; level_hi 2.6946; pp_lo 0.00059616; pp_hi 0.00029025; park_lo -5.7956e-13; park_hi 8.9106e-13; iin_park -1.1833e-10; idd_park -7.4279e-08; idd_run -1.9661e-06; rail 1.35; fall1 9.9303e-05; rise2 9.9343e-05; fall2 9.8304e-05; rise1 9.8347e-05; vgate_lo_v 1.3438; vgate_hi_v 2.6946; ripple_lo_mv 0.59616; ripple_hi_mv 0.29025; ripple_mv 0.59616; settle_lo_us 34.352; settle_hi_us 36.387; settle_us 36.387; idd_ua 1.9661; gap_ns 39.5; vgate_park_mv 8.9106e-10; iin_park_na 0.11833; idd_park_na 74.279 |
+| stab | ph_pd_1 -103.71; ph_set_1 -81.391; ph_cm_1 -115.67; servo_fu_1 1.1567e+05; tia_pm_deg 76.135, 107.1; servo_pm_deg 64.329, 68.901; ph_pd_2 -103.86; ph_set_2 -72.901; ph_cm_2 -112.25; servo_fu_2 1.0396e+05; ph_pd_3 -89.418; ph_set_3 -81.677; ph_cm_3 -111.1; servo_fu_3 1.024e+05; ph_pd_4 -89.531; ph_set_4 -73.011; ph_cm_4 -112.83; servo_fu_4 1.1092e+05; ph_v1_1 -115.79; ph_out_1 -96.33; cmfb_fu_1 26858; cmfb_pm_deg 57.615, 84.138; ph_v1_2 -122.39; ph_out_2 -95.862; cmfb_fu_2 95889 |
+| range | fc_lo_khz 0.99997; q_lo 0.71387; fc_hi_khz 16.178; q_hi 0.81393; h0_lo 1.8475; h0_hi 1.9785; v1_cm_mv 861.15, 864.02; vout_cm_mv 860.21, 862.61; cm_diff_mv 0.9483, 1.4093 |
+| thd | thd_db -52.244; spur_dbc -124.88; spur_khz 498; fund_mv 198.26; vtune_v 0.35057; fc_set_khz 5.9984; held_vtune_v 0.39212; ipd_tone_ua 2.2196; iset_tone_ua 0; attempts 1; held_calibrations 1 |
+
+## ss_cold_rclow
+
+signoff sim's table at this crossing:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| corner (-3 dB) of the gm-C low-pass at vtune = 0, whole channel on transistors, doubler running | at most 3 | 1.2235 | kHz | ss_cold_rclow | 1.2235 | 1.2235 | met on the schematic |
+| corner (-3 dB) of the gm-C low-pass at vtune = VDD, whole channel on transistors, doubler running | at least 6 | 26.175 | kHz | ss_cold_rclow | 26.175 | 26.175 | met on the schematic |
+| Q at vtune = 0 (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.65294 |  | ss_cold_rclow | 0.65294 | 0.65294 | met on the schematic |
+| Q at vtune = VDD (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.73042 |  | ss_cold_rclow | 0.73042 | 0.73042 | met on the schematic |
+| THD at 200 mV peak differential output, 2 kHz, 6 kHz setting, doubler running | at most -36 | -61.786 | dB | ss_cold_rclow | -61.786 | -61.786 | met on the schematic |
+| THD, stretch goal, same run | at most -42 | -61.786 | dB | ss_cold_rclow | -61.786 | -61.786 | met on the schematic (stretch) |
+| largest doubler clock line (k x 500 kHz) against the 200 mV full scale, same run | at most -60 | -118.24 | dBc | ss_cold_rclow | -118.24 | -118.24 | met on the schematic |
+| phase margin of each transimpedance loop with the photodiode capacitance | at least 60 | 73.895 | deg | ss_cold_rclow | 73.895 | 105.7 | met on the schematic |
+| phase margin of the transimpedance output common-mode servo | at least 45 | 62.521 | deg | ss_cold_rclow | 62.521 | 66.357 | met on the schematic |
+| phase margin of each filter common-mode loop, at both tuning ends | at least 45 | 51.515 | deg | ss_cold_rclow | 51.515 | 85.53 | met on the schematic |
+| bias start-up to within 5% of final, from enable and from a supply ramp | at most 20 | 9.6962 | us | ss_cold_rclow | 2.0362 | 9.6962 | met on the schematic |
+| follower source (X) level of heilo_gm, inputs at vcm | at least 380, at most 420 | 251.32 | mV | ss_cold_rclow | 251.32 | 251.32 | missed on the schematic |
+| least Vds - Vdsat of the X sinks of heilo_gm with both inputs 80 mV below vcm | at least 0 | 69.358 | mV | ss_cold_rclow | 69.358 | 69.358 | met on the schematic |
+| conductance per side on v1: four transconductor outputs and the v1 CMFB | at most 12 | 1.4302 | nS | ss_cold_rclow | 1.4302 | 1.4302 | met on the schematic |
+| conductance per side on vout: one transconductor output and the vout CMFB | at most 40 | 0.3775 | nS | ss_cold_rclow | 0.3775 | 0.3775 | met on the schematic |
+| common mode of v1 against that of vout, at both tuning ends | at most 10 | 2.2485 | mV | ss_cold_rclow | 1.8798 | 2.2485 | met on the schematic |
+| corner of the search's last two-tone run, the check of the 6 kHz setting | at least 5.94, at most 6.06 | 6.0135 | kHz | ss_cold_rclow | 6.0135 | 6.0135 | met on the schematic |
+| peak-to-peak ripple on vgate (budget) | at most 5 | 4.0147 | mV | ss_cold_rclow | 4.0147 | 4.0147 | met on the schematic (stretch) |
+
+| Bench | Figures |
+|---|---|
+| start | t_us 2.0362, 9.6962; ib_ua 0.58969; vcm_v 0.86808 |
+| gmdc | x_mv 251.32; sink_margin_mv 69.358 |
+| nodes | g_out_ns 0.30035; g_cmfb1_ns 0.22877; g_cmfb2_ns 0.077153; g_v1_ns 1.4302; g_vout_ns 0.3775 |
+| pump | level_lo 1.3433; level_hi 2.694; pp_lo 0.0040147; pp_hi 0.00038854; park_lo -4.997e-14; park_hi -5.1256e-15; iin_park -2.8936e-12; idd_park -7.3822e-11; idd_run -1.2714e-06; rail 1.35; fall1 9.9304e-05; rise2 9.9332e-05; fall2 9.8304e-05; rise1 9.8334e-05; vgate_lo_v 1.3433; vgate_hi_v 2.694; ripple_lo_mv 4.0147; ripple_hi_mv 0.38854; ripple_mv 4.0147; settle_lo_us 35.341; settle_hi_us 46.35; settle_us 46.35; idd_ua 1.2714; gap_ns 27.45; vgate_park_mv 4.997e-11; iin_park_na 0.0028936; idd_park_na 0.073822 |
+| stab | ph_pd_1 -105.98; ph_set_1 -81.678; ph_cm_1 -117.48; servo_fu_1 2.2878e+05; tia_pm_deg 73.895, 105.7; servo_pm_deg 62.521, 66.357; ph_pd_2 -106.1; ph_set_2 -74.297; ph_cm_2 -115.54; servo_fu_2 2.1712e+05; ph_pd_3 -94.059; ph_set_3 -81.922; ph_cm_3 -113.64; servo_fu_3 2.1279e+05; ph_pd_4 -94.218; ph_set_4 -74.448; ph_cm_4 -114.46; servo_fu_4 2.1938e+05; ph_v1_1 -115.96; ph_out_1 -94.47; cmfb_fu_1 47897; cmfb_pm_deg 51.515, 85.53; ph_v1_2 -128.49; ph_out_2 -95.535; cmfb_fu_2 1.8294e+05 |
+| range | fc_lo_khz 1.2235; q_lo 0.65294; fc_hi_khz 26.175; q_hi 0.73042; h0_lo 1.9332; h0_hi 1.9961; v1_cm_mv 861.07, 863.27; vout_cm_mv 863.32, 865.15; cm_diff_mv 1.8798, 2.2485 |
+| thd | thd_db -61.786; spur_dbc -118.24; spur_khz 502; fund_mv 198.93; vtune_v 0.21238; fc_set_khz 6.0135; held_vtune_v 0.21238; ipd_tone_ua 2.4; iset_tone_ua 0.67586; attempts 1; held_calibrations 1 |
+
+## ss_hot_rclow
+
+signoff sim's table at this crossing:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| corner (-3 dB) of the gm-C low-pass at vtune = 0, whole channel on transistors, doubler running | at most 3 | 1.3303 | kHz | ss_hot_rclow | 1.3303 | 1.3303 | met on the schematic |
+| corner (-3 dB) of the gm-C low-pass at vtune = VDD, whole channel on transistors, doubler running | at least 6 | 18.789 | kHz | ss_hot_rclow | 18.789 | 18.789 | met on the schematic |
+| Q at vtune = 0 (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.6661 |  | ss_hot_rclow | 0.6661 | 0.6661 | met on the schematic |
+| Q at vtune = VDD (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.73283 |  | ss_hot_rclow | 0.73283 | 0.73283 | met on the schematic |
+| THD at 200 mV peak differential output, 2 kHz, 6 kHz setting, doubler running | at most -36 | -64.043 | dB | ss_hot_rclow | -64.043 | -64.043 | met on the schematic |
+| THD, stretch goal, same run | at most -42 | -64.043 | dB | ss_hot_rclow | -64.043 | -64.043 | met on the schematic (stretch) |
+| largest doubler clock line (k x 500 kHz) against the 200 mV full scale, same run | at most -60 | -121.79 | dBc | ss_hot_rclow | -121.79 | -121.79 | met on the schematic |
+| phase margin of each transimpedance loop with the photodiode capacitance | at least 60 | 70.317 | deg | ss_hot_rclow | 70.317 | 101.46 | met on the schematic |
+| phase margin of the transimpedance output common-mode servo | at least 45 | 59.878 | deg | ss_hot_rclow | 59.878 | 64.258 | met on the schematic |
+| phase margin of each filter common-mode loop, at both tuning ends | at least 45 | 48.122 | deg | ss_hot_rclow | 48.122 | 84.96 | met on the schematic |
+| bias start-up to within 5% of final, from enable and from a supply ramp | at most 20 | 9.6703 | us | ss_hot_rclow | 2.6303 | 9.6703 | met on the schematic |
+| follower source (X) level of heilo_gm, inputs at vcm | at least 380, at most 420 | 290.15 | mV | ss_hot_rclow | 290.15 | 290.15 | missed on the schematic |
+| least Vds - Vdsat of the X sinks of heilo_gm with both inputs 80 mV below vcm | at least 0 | 81.699 | mV | ss_hot_rclow | 81.699 | 81.699 | met on the schematic |
+| conductance per side on v1: four transconductor outputs and the v1 CMFB | at most 12 | 1.324 | nS | ss_hot_rclow | 1.324 | 1.324 | met on the schematic |
+| conductance per side on vout: one transconductor output and the vout CMFB | at most 40 | 0.35012 | nS | ss_hot_rclow | 0.35012 | 0.35012 | met on the schematic |
+| common mode of v1 against that of vout, at both tuning ends | at most 10 | 2.0131 | mV | ss_hot_rclow | 1.7326 | 2.0131 | met on the schematic |
+| corner of the search's last two-tone run, the check of the 6 kHz setting | at least 5.94, at most 6.06 | 6.0084 | kHz | ss_hot_rclow | 6.0084 | 6.0084 | met on the schematic |
+| peak-to-peak ripple on vgate (budget) | at most 5 | 4.1903 | mV | ss_hot_rclow | 4.1903 | 4.1903 | met on the schematic (stretch) |
+
+| Bench | Figures |
+|---|---|
+| start | t_us 2.6303, 9.6703; ib_ua 0.58937; vcm_v 0.85587 |
+| gmdc | x_mv 290.15; sink_margin_mv 81.699 |
+| nodes | g_out_ns 0.27662; g_cmfb1_ns 0.21749; g_cmfb2_ns 0.073503; g_v1_ns 1.324; g_vout_ns 0.35012 |
+| pump | level_lo 1.3432; level_hi 2.694; pp_lo 0.0041903; pp_hi 0.0003392; park_lo -5.9536e-13; park_hi 5.9185e-14; iin_park -1.9538e-11; idd_park -1.8663e-09; idd_run -1.2896e-06; rail 1.35; fall1 9.9304e-05; rise2 9.9333e-05; fall2 9.8304e-05; rise1 9.8333e-05; vgate_lo_v 1.3432; vgate_hi_v 2.694; ripple_lo_mv 4.1903; ripple_hi_mv 0.3392; ripple_mv 4.1903; settle_lo_us 33.338; settle_hi_us 41.35; settle_us 41.35; idd_ua 1.2896; gap_ns 29.84; vgate_park_mv 5.9536e-10; iin_park_na 0.019538; idd_park_na 1.8663 |
+| stab | ph_pd_1 -109.58; ph_set_1 -85.798; ph_cm_1 -120.12; servo_fu_1 2.1371e+05; tia_pm_deg 70.317, 101.46; servo_pm_deg 59.878, 64.258; ph_pd_2 -109.68; ph_set_2 -78.542; ph_cm_2 -118.01; servo_fu_2 2.0297e+05; ph_pd_3 -97.79; ph_set_3 -86.004; ph_cm_3 -115.74; servo_fu_3 1.982e+05; ph_pd_4 -97.917; ph_set_4 -78.615; ph_cm_4 -116.49; servo_fu_4 2.0388e+05; ph_v1_1 -124.61; ph_out_1 -95.04; cmfb_fu_1 43475; cmfb_pm_deg 48.122, 84.96; ph_v1_2 -131.88; ph_out_2 -97.468; cmfb_fu_2 1.4931e+05 |
+| range | fc_lo_khz 1.3303; q_lo 0.6661; fc_hi_khz 18.789; q_hi 0.73283; h0_lo 1.9182; h0_hi 1.9914; v1_cm_mv 848.54, 850.47; vout_cm_mv 850.55, 852.21; cm_diff_mv 1.7326, 2.0131 |
+| thd | thd_db -64.043; spur_dbc -121.79; spur_khz 502; fund_mv 198.66; vtune_v 0.28722; fc_set_khz 6.0084; held_vtune_v 0.30573; ipd_tone_ua 2.4; iset_tone_ua 0.58415; attempts 1; held_calibrations 1 |
+
+## ff_cold_rchigh
+
+signoff sim's table at this crossing:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| corner (-3 dB) of the gm-C low-pass at vtune = 0, whole channel on transistors, doubler running | at most 3 | 1.3133 | kHz | ff_cold_rchigh | 1.3133 | 1.3133 | met on the schematic |
+| corner (-3 dB) of the gm-C low-pass at vtune = VDD, whole channel on transistors, doubler running | at least 6 | 26.149 | kHz | ff_cold_rchigh | 26.149 | 26.149 | met on the schematic |
+| Q at vtune = 0 (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.66782 |  | ff_cold_rchigh | 0.66782 | 0.66782 | met on the schematic |
+| Q at vtune = VDD (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.77157 |  | ff_cold_rchigh | 0.77157 | 0.77157 | met on the schematic |
+| THD at 200 mV peak differential output, 2 kHz, 6 kHz setting, doubler running | at most -36 | -55.795 | dB | ff_cold_rchigh | -55.795 | -55.795 | met on the schematic |
+| THD, stretch goal, same run | at most -42 | -55.795 | dB | ff_cold_rchigh | -55.795 | -55.795 | met on the schematic (stretch) |
+| largest doubler clock line (k x 500 kHz) against the 200 mV full scale, same run | at most -60 | -118.69 | dBc | ff_cold_rchigh | -118.69 | -118.69 | met on the schematic |
+| phase margin of each transimpedance loop with the photodiode capacitance | at least 60 | 83.419 | deg | ff_cold_rchigh | 83.419 | 115.75 | met on the schematic |
+| phase margin of the transimpedance output common-mode servo | at least 45 | 67.885 | deg | ff_cold_rchigh | 67.885 | 71.094 | met on the schematic |
+| phase margin of each filter common-mode loop, at both tuning ends | at least 45 | 68.933 | deg | ff_cold_rchigh | 68.933 | 88.064 | met on the schematic |
+| bias start-up to within 5% of final, from enable and from a supply ramp | at most 20 | 10 | us | ff_cold_rchigh | 9.6269 | 10 | met on the schematic |
+| follower source (X) level of heilo_gm, inputs at vcm | at least 380, at most 420 | 491.59 | mV | ff_cold_rchigh | 491.59 | 491.59 | missed on the schematic |
+| least Vds - Vdsat of the X sinks of heilo_gm with both inputs 80 mV below vcm | at least 0 | 321.16 | mV | ff_cold_rchigh | 321.16 | 321.16 | met on the schematic |
+| conductance per side on v1: four transconductor outputs and the v1 CMFB | at most 12 | 1.2287 | nS | ff_cold_rchigh | 1.2287 | 1.2287 | met on the schematic |
+| conductance per side on vout: one transconductor output and the vout CMFB | at most 40 | 0.32542 | nS | ff_cold_rchigh | 0.32542 | 0.32542 | met on the schematic |
+| common mode of v1 against that of vout, at both tuning ends | at most 10 | 1.6941 | mV | ff_cold_rchigh | 1.21 | 1.6941 | met on the schematic |
+| corner of the search's last two-tone run, the check of the 6 kHz setting | at least 5.94, at most 6.06 | 6.0164 | kHz | ff_cold_rchigh | 6.0164 | 6.0164 | met on the schematic |
+| peak-to-peak ripple on vgate (budget) | at most 5 | 0.39817 | mV | ff_cold_rchigh | 0.39817 | 0.39817 | met on the schematic (stretch) |
+
+| Bench | Figures |
+|---|---|
+| start | t_us 9.6269, 10; ib_ua 0.4561; vcm_v 1.1275 |
+| gmdc | x_mv 491.59; sink_margin_mv 321.16 |
+| nodes | g_out_ns 0.25767; g_cmfb1_ns 0.19803; g_cmfb2_ns 0.067754; g_v1_ns 1.2287; g_vout_ns 0.32542 |
+| pump | level_lo 1.6435; level_hi 3.294; pp_lo 0.00039817; pp_hi 0.00037295; park_lo -4.7953e-14; park_hi -3.6892e-15; iin_park -5.743e-12; idd_park -3.7694e-09; idd_run -2.3603e-06; rail 1.65; fall1 9.9303e-05; rise2 9.9342e-05; fall2 9.8303e-05; rise1 9.8342e-05; vgate_lo_v 1.6435; vgate_hi_v 3.294; ripple_lo_mv 0.39817; ripple_hi_mv 0.37295; ripple_mv 0.39817; settle_lo_us 28.347; settle_hi_us 34.192; settle_us 34.192; idd_ua 2.3603; gap_ns 38.43; vgate_park_mv 4.7953e-11; iin_park_na 0.005743; idd_park_na 3.7694 |
+| stab | ph_pd_1 -96.417; ph_set_1 -72.559; ph_cm_1 -112.12; servo_fu_1 1.3278e+05; tia_pm_deg 83.419, 115.75; servo_pm_deg 67.885, 71.094; ph_pd_2 -96.581; ph_set_2 -64.255; ph_cm_2 -109.85; servo_fu_2 1.2218e+05; ph_pd_3 -82.636; ph_set_3 -72.871; ph_cm_3 -108.91; servo_fu_3 1.2099e+05; ph_pd_4 -82.741; ph_set_4 -64.416; ph_cm_4 -110.11; servo_fu_4 1.2886e+05; ph_v1_1 -102.44; ph_out_1 -94.727; cmfb_fu_1 40306; cmfb_pm_deg 68.933, 88.064; ph_v1_2 -111.07; ph_out_2 -91.936; cmfb_fu_2 1.3824e+05 |
+| range | fc_lo_khz 1.3133; q_lo 0.66782; fc_hi_khz 26.149; q_hi 0.77157; h0_lo 1.9348; h0_hi 1.9959; v1_cm_mv 1126, 1129.7; vout_cm_mv 1124.8, 1128; cm_diff_mv 1.21, 1.6941 |
+| thd | thd_db -55.795; spur_dbc -118.69; spur_khz 502; fund_mv 199.14; vtune_v 0.24188; fc_set_khz 6.0164; held_vtune_v 0.24188; ipd_tone_ua 2.256; iset_tone_ua 0; attempts 1; held_calibrations 1 |
+
+## ss_cold_hv_rchigh
+
+signoff sim's table at this crossing:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| corner (-3 dB) of the gm-C low-pass at vtune = 0, whole channel on transistors, doubler running | at most 3 | 0.64944 | kHz | ss_cold_hv_rchigh | 0.64944 | 0.64944 | met on the schematic |
+| corner (-3 dB) of the gm-C low-pass at vtune = VDD, whole channel on transistors, doubler running | at least 6 | 24.2 | kHz | ss_cold_hv_rchigh | 24.2 | 24.2 | met on the schematic |
+| Q at vtune = 0 (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.65778 |  | ss_cold_hv_rchigh | 0.65778 | 0.65778 | met on the schematic |
+| Q at vtune = VDD (0.707 +-10%) | at least 0.6363, at most 0.7777 | 0.73594 |  | ss_cold_hv_rchigh | 0.73594 | 0.73594 | met on the schematic |
+| THD at 200 mV peak differential output, 2 kHz, 6 kHz setting, doubler running | at most -36 | -56.738 | dB | ss_cold_hv_rchigh | -56.738 | -56.738 | met on the schematic |
+| THD, stretch goal, same run | at most -42 | -56.738 | dB | ss_cold_hv_rchigh | -56.738 | -56.738 | met on the schematic (stretch) |
+| largest doubler clock line (k x 500 kHz) against the 200 mV full scale, same run | at most -60 | -115.96 | dBc | ss_cold_hv_rchigh | -115.96 | -115.96 | met on the schematic |
+| phase margin of each transimpedance loop with the photodiode capacitance | at least 60 | 83.22 | deg | ss_cold_hv_rchigh | 83.22 | 114.61 | met on the schematic |
+| phase margin of the transimpedance output common-mode servo | at least 45 | 67.177 | deg | ss_cold_hv_rchigh | 67.177 | 70.638 | met on the schematic |
+| phase margin of each filter common-mode loop, at both tuning ends | at least 45 | 68.487 | deg | ss_cold_hv_rchigh | 68.487 | 98.502 | met on the schematic |
+| bias start-up to within 5% of final, from enable and from a supply ramp | at most 20 | 10 | us | ss_cold_hv_rchigh | 9.6327 | 10 | met on the schematic |
+| follower source (X) level of heilo_gm, inputs at vcm | at least 380, at most 420 | 494.11 | mV | ss_cold_hv_rchigh | 494.11 | 494.11 | missed on the schematic |
+| least Vds - Vdsat of the X sinks of heilo_gm with both inputs 80 mV below vcm | at least 0 | 318.76 | mV | ss_cold_hv_rchigh | 318.76 | 318.76 | met on the schematic |
+| conductance per side on v1: four transconductor outputs and the v1 CMFB | at most 12 | 0.94774 | nS | ss_cold_hv_rchigh | 0.94774 | 0.94774 | met on the schematic |
+| conductance per side on vout: one transconductor output and the vout CMFB | at most 40 | 0.24999 | nS | ss_cold_hv_rchigh | 0.24999 | 0.24999 | met on the schematic |
+| common mode of v1 against that of vout, at both tuning ends | at most 10 | 2.5663 | mV | ss_cold_hv_rchigh | 2.1113 | 2.5663 | met on the schematic |
+| corner of the search's last two-tone run, the check of the 6 kHz setting | at least 5.94, at most 6.06 | 5.9527 | kHz | ss_cold_hv_rchigh | 5.9527 | 5.9527 | met on the schematic |
+| peak-to-peak ripple on vgate (budget) | at most 5 | 0.40769 | mV | ss_cold_hv_rchigh | 0.40769 | 0.40769 | met on the schematic (stretch) |
+
+| Bench | Figures |
+|---|---|
+| start | t_us 9.6327, 10; ib_ua 0.45508; vcm_v 1.157 |
+| gmdc | x_mv 494.11, 494.11; sink_margin_mv 318.76 |
+| nodes | g_out_ns 0.2009; g_cmfb1_ns 0.14415; g_cmfb2_ns 0.049096; g_v1_ns 0.94774; g_vout_ns 0.24999 |
+| pump | level_lo 1.6435; level_hi 3.2942; pp_lo 0.00040769; pp_hi 0.00034853; park_lo -3.2551e-14; park_hi -1.1352e-14; iin_park -3.5263e-12; idd_park -9.8078e-11; idd_run -2.006e-06; rail 1.65; fall1 9.9304e-05; rise2 9.9336e-05; fall2 9.8303e-05; rise1 9.8341e-05; vgate_lo_v 1.6435; vgate_hi_v 3.2942; ripple_lo_mv 0.40769; ripple_hi_mv 0.34853; ripple_mv 0.40769; settle_lo_us 30.355; settle_hi_us 36.361; settle_us 36.361; idd_ua 2.006; gap_ns 32.04; vgate_park_mv 3.2551e-11; iin_park_na 0.0035263; idd_park_na 0.098078 |
+| stab | ph_pd_1 -96.62; ph_set_1 -73.523; ph_cm_1 -112.82; servo_fu_1 1.3695e+05; tia_pm_deg 83.22, 114.61; servo_pm_deg 67.177, 70.638; ph_pd_2 -96.78; ph_set_2 -65.388; ph_cm_2 -110.33; servo_fu_2 1.2518e+05; ph_pd_3 -83.101; ph_set_3 -73.81; ph_cm_3 -109.36; servo_fu_3 1.2408e+05; ph_pd_4 -83.199; ph_set_4 -65.531; ph_cm_4 -110.7; servo_fu_4 1.3283e+05; ph_v1_1 -81.498; ph_out_1 -93.05; cmfb_fu_1 11761; cmfb_pm_deg 68.487, 98.502; ph_v1_2 -111.51; ph_out_2 -91.211; cmfb_fu_2 1.5448e+05 |
+| range | fc_lo_khz 0.64944; q_lo 0.65778; fc_hi_khz 24.2; q_hi 0.73594; h0_lo 1.9277; h0_hi 1.9955; v1_cm_mv 1147.8, 1151.3; vout_cm_mv 1150.4, 1153.4; cm_diff_mv 2.1113, 2.5663 |
+| thd | thd_db -56.738; spur_dbc -115.96; spur_khz 502; fund_mv 199.21; vtune_v 0.31194; fc_set_khz 5.9527; held_vtune_v 0.31194; ipd_tone_ua 2.3138; iset_tone_ua 0; attempts 1; held_calibrations 1 |
 
 ## Run
 
-Generated by `make crossings CROSSINGS=ss_cold_hv_rclow CROSSING_BENCHES=gmdc` (tcl/crossings.tcl) from commit 44fa194, with the schematics and estimated wire loads (signoff sim -j 1).
-This was a trial of the target on part of the set, not the crossings run itself.
+Generated by `make crossings` (tcl/crossings.tcl) from commit 3062951, with the runs of commit aabf57f, with the drawn core's extraction in range and thd, and the other blocks' schematics with estimated wire loads (6 crossings side by side, signoff sim -j 1 each).
