@@ -30,42 +30,42 @@ Every cell current of the filter is a multiple of one unit current, which heilo_
 
 ## Results
 
-These figures are from the CI run (`bash .ci/run` on a clean clone) of commit 1f3d1fc, the redesign around the tracking bias, which took 51 minutes on 8 cores. Every whole-channel figure is from the schematics with estimated wire loads (the core's drawn layout is checked alone, see Layout). Noise is a .noise estimate on the held circuit, and the mismatch rows run on the held circuit at tt with the clock stopped, so the doubler's ripple and its own mismatch are left out of them. The run ended in SIGNOFF FAIL for one reason: the thd bench at ff_cold was stopped by its 30-minute time-out, so thd, spur and setting_6k have no figure at that corner. The thd and range benches now have a 60-minute time-out, which has not yet been through a CI run. At the other three corners THD is -57.3 dB or lower (ss_cold: -57.3 dB, from `signoff sim signoff/heilo.toml thd --corner ss_cold`).
+These figures are from the CI run (`bash .ci/run` on a clean clone) of commit e0346e5, which took 52 minutes on 8 cores and 337 CPU-minutes (user and system time of make test, as CI prints it). Every whole-channel row takes the drawn core's extraction (Magic, wiring capacitance) with the other blocks' schematics and estimated wire loads between them. Noise is a .noise estimate on the held circuit, and the mismatch rows of the offset bench run on the held circuit at tt with the clock stopped, so the doubler's ripple and its own mismatch are left out of them. signoff/heilo.toml ended in SIGNOFF OPEN, every failed row being on the pending list, and signoff/core.toml in SIGNOFF PASS. The table is printed by `tclsh tcl/results.tcl build/signoff/heilo/report.json` from that run.
 
 | Row | Worst figure, limit and corner | Status |
 |---|---|---|
-| fc_low | 2.24962 kHz (at most 3) at ff_cold; 4 values from 0.97275 to 2.2496 | met |
-| fc_high | 14.9339 kHz (at least 6) at ss_hot; 4 values from 14.934 to 33.16 | met |
-| q_low | 0.651081 (at least 0.6363, at most 0.7777) at ss_cold; 4 values from 0.65108 to 0.6668 | met |
-| q_high | 0.768485 (at least 0.6363, at most 0.7777) at ff_cold; 4 values from 0.72136 to 0.76848 | met |
-| thd | 1 of 4 runs gave no value: at ff_cold, the command of bench thd had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/heilo/spec/thd/ff_cold/command.log | error |
-| spur | 1 of 4 runs gave no value: at ff_cold, the command of bench thd had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/heilo/spec/thd/ff_cold/command.log | error |
-| noise | 103.74 uV (at most 200) at ff_cold; 4 values from 93.029 to 103.74 | met |
-| offset | -0.3356554 uA (at least -0.4, at most 0.4) at tt, 3sigma of 30 samples; 2 values from -0.33566 to 0.28731 | met |
-| settle | 95.071 us (at most 300) at ff_cold; 8 values from 81.788 to 95.071 | met |
-| iq | 43.70548 uA (at most 60) at tt | met |
-| rt_typ | 79.3355 kOhm (at least 76, at most 84) at tt; 2 values from 79.335 to 79.419 | met |
-| rt_corners | 67.20712 kOhm (at least 60, at most 100) at ff_cold; 8 values from 67.207 to 91.994 | met |
+| fc_low | 1.73172 kHz (at most 3) at ff_cold; 4 values from 0.87862 to 1.7317 | met |
+| fc_high | 14.9429 kHz (at least 6) at ss_hot; 4 values from 14.943 to 32.801 | met |
+| q_low | 0.653982 (at least 0.6363, at most 0.7777) at ss_cold; 4 values from 0.65398 to 0.67101 | met |
+| q_high | 0.769955 (at least 0.6363, at most 0.7777) at ff_cold; 4 values from 0.72705 to 0.76995 | met |
+| thd | -56.4148 dB (at most -36) at ss_cold; 4 values from -60.598 to -56.415 | met |
+| spur | -119.47 dBc (at most -60) at tt; 4 values from -125.77 to -119.47 | met |
+| noise | 105.619 uV (at most 200) at ff_cold; 4 values from 91.554 to 105.62 | met |
+| offset | -0.3236534 uA (at least -0.4, at most 0.4) at tt, 3sigma of 30 samples; 2 values from -0.32365 to 0.26425 | met |
+| settle | 102.978 us (at most 300) at ff_cold; 8 values from 85.178 to 102.98 | met |
+| iq | 43.89118 uA (at most 60) at tt | met |
+| rt_typ | 79.29537 kOhm (at least 76, at most 84) at tt; 2 values from 79.295 to 79.38 | met |
+| rt_corners | 68.07777 kOhm (at least 60, at most 100) at ff_cold; 8 values from 68.078 to 90.755 | met |
 | tia_pm | 74.4493 deg (at least 60) at ff_cold; 32 values from 74.449 to 113.01 | met |
 | servo_pm | 63.4088 deg (at least 45) at ff_cold; 16 values from 63.409 to 70.495 | met |
-| cmfb_pm | 55.6513 deg (at least 45) at ff_cold; 16 values from 55.651 to 103.58 | met |
+| cmfb_pm | 53.6439 deg (at least 45) at ff_cold; 16 values from 53.644 to 103.18 | met |
 | startup | 10 us (at most 20) at ff_cold; 8 values from 2.5182 to 10 | met |
 | model_fc | there is no [[bench]] named model yet | missed (pending) |
 | gm_x_typ | 386.561 mV (at least 380, at most 420) at tt | met |
 | gm_sink_margin | 89.55718 mV (at least 0) at ss_cold; 4 values from 89.557 to 301.29 | met |
 | node_g_v1 | 1.470901 nS (at most 12) at ff_cold; 4 values from 1.0956 to 1.4709 | met |
 | node_g_vout | 0.3891303 nS (at most 40) at ff_cold; 4 values from 0.29007 to 0.38913 | met |
-| cm_match | 2.2082 mV (at most 10) at ss_cold; 8 values from 0.22169 to 2.2082 | met |
-| setting_6k | 1 of 4 runs gave no value: at ff_cold, the command of bench thd had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/heilo/spec/thd/ff_cold/command.log | error |
-| rt_mm_3k | 70.7407 kOhm (at least 76, at most 84) at tt sample 1; 30 values from 70.741 to 83.889, 9 outside | missed (pending) |
-| rt_mm_6k | 75.1796 kOhm (at least 76, at most 84) at tt sample 13; 30 values from 75.18 to 82.139, 2 outside | missed (pending) |
-| cm_match_mm | 22.1897 mV (at most 10) at tt sample 1; 60 values from 0.054595 to 22.19, 6 outside | missed (pending) |
-| thd_mm | -54.7243 dB (at most -36) at tt sample 7; 10 values from -62.163 to -54.724 | met |
-| spur_mm | -103.536 dBc (at most -60) at tt sample 1; 10 values from -109.31 to -103.54 | met |
+| cm_match | 2.20209 mV (at most 10) at ss_cold; 8 values from 0.22199 to 2.2021 | met |
+| setting_6k | 6.04062 kHz (at least 5.94, at most 6.06) at ss_cold; 4 values from 5.9971 to 6.0406 | met |
+| rt_mm_3k | 70.9006 kOhm (at least 76, at most 84) at tt sample 29; 30 values from 70.901 to 85.161, 6 outside | missed (pending) |
+| rt_mm_6k | 75.271 kOhm (at least 76, at most 84) at tt sample 29; 30 values from 75.271 to 82.749, 1 outside | missed (pending) |
+| cm_match_mm | 19.3567 mV (at most 10) at tt sample 4; 60 values from 0.13251 to 19.357, 14 outside | missed (pending) |
+| thd_mm | -52.0639 dB (at most -36) at tt sample 1; 10 values from -59.806 to -52.064 | met |
+| spur_mm | -102.598 dBc (at most -60) at tt sample 1; 10 values from -110.98 to -102.6 | met |
 
-The triode overdrive vgate - Vx - Vth at the held settings is 181 to 224 mV at 3 kHz and 398 to 440 mV at 6 kHz over the 30 samples at tt (offset bench in the same CI run, figures overdrive_3k_mv and overdrive_6k_mv).
+The triode overdrive vgate - Vx - Vth at the held settings is 189 to 236 mV at 3 kHz and 407 to 453 mV at 6 kHz over the 30 samples at tt (offset bench in the same CI run, figures overdrive_3k_mv and overdrive_6k_mv).
 
-The rows that are unmet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+The rows that are unmet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints. The crossings outside the locked corners are in doc/crossings.md, where Q at vtune = VDD reaches 0.814 at ff, 1.35 V, 70 C with high passives, and the step study of the clocked benches is in doc/convergence.md.
 
 ## Layout
 
@@ -80,16 +80,17 @@ The core is drawn as one cell, heilo_core, by layout/heilo_core.tcl, which place
 - Every device is drawn in the schematic's fingers (W/nf). The models are binned by finger width, and LVS merges parallel fingers, so a mirror drawn in wider fingers than its reference passes LVS with a wrong ratio: the cells' X sinks, drawn so at first, carried a fifth more current in the extraction. The planted fault layout_fingers puts that back and must fail rt_typ.
 - The X sinks' eight fingers of 2 um at L = 8 um set the width of the cell rows: the core is 448 x 270 um (120,904 um2, from its GDS at commit aabf57f), where it was 280 x 250 um with the wider fingers.
 
-signoff/core.toml checks the drawn core alone against spice/heilo_core.spice and the leaf netlists of heilo_gm, heilo_gbias, heilo_clkgen and heilo_doubler. Its row g_ratio is the G of gm_fb against that of gm_fwd in the extracted core, with the clock held, ib at the 0.5 uA that heilo_bias gives it, and vgate at 1.5 VDD, over 30 mismatch samples at tt. Q follows the square root of that ratio. The figures below are from `signoff run signoff/core.toml -j 2` on commit cabe78b, which ended in SIGNOFF PASS. In that run build/netlist held the final heilo_gm and heilo_gbias netlists of the design, whose schematics are not yet in cells/ at that commit, so a clean clone of it fails lvs until they are.
+signoff/core.toml checks the drawn core alone against spice/heilo_core.spice and the leaf netlists of heilo_gm, heilo_gbias, heilo_clkgen and heilo_doubler, and signoff/heilo.toml checks it again as one of its cells. Its row g_ratio is the G of gm_fb against that of gm_fwd in the extracted core, with the clock held, ib at the 0.5 uA that heilo_bias gives it, and vgate at 1.5 VDD, over 30 mismatch samples at tt. Q follows the square root of that ratio. The figures below are from the same CI run of commit e0346e5, where it ended in SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic full rules | no violation |
 | LVS, netgen | 341 devices and 16 ports match |
-| pex | 5482 fF of wiring capacitance |
-| Size | 280 x 250 um (69,965 um2) |
-| g_ratio, within 2% | -0.78 to 0.69% over 30 samples |
+| pex | 8798 fF of wiring capacitance |
+| Size | 448 x 270 um (120,904 um2) |
+| g_ratio, within 2% | -0.93 to 0.89% over 30 samples |
 | Fault layout_segment (one triode segment of gm_fb drawn 6.5 um long) | caught by lvs |
+| Fault layout_fingers (the cells' X sinks in two wide fingers), in signoff/heilo.toml | caught by rt_typ |
 
 ## Use
 
