@@ -19,11 +19,6 @@ proc drive {amplitude} {
     return [list $onPd $onSet]
 }
 
-proc lines {plot frequencies t0 t1} {
-    set out [bench::difference $plot v(outp) v(outn)]
-    return [lmap line [meas::dft [meas::vector $plot time] $out $frequencies $t0 $t1] {meas::magnitude $line}]
-}
-
 bench::guard thd {
     set stop [expr {$settle + $window}]
     set harmonics [lmap k {1 2 3 4 5 6 7 8 9} {expr {$k * $tone}}]
@@ -41,7 +36,7 @@ bench::guard thd {
         lassign [drive $amplitude] onPd onSet
         bench::set_parameters [list tone1 $onPd freq1 $tone counter1 $onSet]
         set plot [bench::transient $stop $settle {v(outp) v(outn)} $heldStep]
-        set heldFundamental [lindex [lines $plot $tone $settle $stop] 0]
+        set heldFundamental [lindex [bench::output_lines $plot $tone $settle $stop] 0]
         set amplitude [expr {$amplitude * $fullScale / $heldFundamental}]
         if {abs($heldFundamental / $fullScale - 1) <= 0.005} break
     }

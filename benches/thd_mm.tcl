@@ -17,11 +17,6 @@ proc drive {amplitude} {
     return [list $onPd [expr {$amplitude - $onPd}]]
 }
 
-proc lines {plot frequencies t0 t1} {
-    set out [bench::difference $plot v(outp) v(outn)]
-    return [lmap line [meas::dft [meas::vector $plot time] $out $frequencies $t0 $t1] {meas::magnitude $line}]
-}
-
 bench::guard thd_mm {
     set harmonics [lmap k {1 2 3 4 5 6 7 8 9} {expr {$k * $tone}}]
     set products [meas::clock_products 500e3 $tone 4 3]
@@ -37,7 +32,7 @@ bench::guard thd_mm {
         lassign [drive $amplitude] onPd onSet
         bench::set_parameters [list vgate_set [dict get $held vgate] tone1 $onPd freq1 $tone tone2 0 counter1 $onSet]
         set plot [bench::transient $stop $settle {v(outp) v(outn)} $heldStep]
-        set harmonicLines [lines $plot $harmonics $settle $stop]
+        set harmonicLines [bench::output_lines $plot $harmonics $settle $stop]
         set fundamental [lindex $harmonicLines 0]
         if {abs($fundamental / $fullScale - 1) <= 0.02} break
         set amplitude [expr {$amplitude * $fullScale / $fundamental}]
@@ -56,7 +51,7 @@ bench::guard thd_mm {
     set spurStop [expr {$spurSettle + $window}]
     meas::whole_periods [concat $harmonics $products] $spurSettle $spurStop
     set plot [bench::transient $spurStop $spurSettle {v(outp) v(outn)}]
-    set clocked [lines $plot [concat $tone $products] $spurSettle $spurStop]
+    set clocked [bench::output_lines $plot [concat $tone $products] $spurSettle $spurStop]
     set spurs [lrange $clocked 1 end]
     lassign [meas::largest_line $products $spurs] spurFrequency
 }

@@ -147,6 +147,12 @@ proc bench::difference {plot a b} {
     return [lmap x [meas::vector $plot $a] y [meas::vector $plot $b] {expr {$x - $y}}]
 }
 
+# Magnitudes of the lines of v(outp) - v(outn) at the frequencies over t0 to t1.
+proc bench::output_lines {plot frequencies t0 t1} {
+    set out [difference $plot v(outp) v(outn)]
+    return [lmap line [meas::dft [meas::vector $plot time] $out $frequencies $t0 $t1] {meas::magnitude $line}]
+}
+
 proc bench::average {plot a b} {
     return [lmap x [meas::vector $plot $a] y [meas::vector $plot $b] {expr {0.5 * ($x + $y)}}]
 }
@@ -296,13 +302,14 @@ proc bench::core_net {instance net} {
 
 # The body of heilo_core among the cells that signoff supplies, or "" where it supplies none.
 proc bench::core_body {} {
+    variable coreBody
+    if {[info exists coreBody]} { return $coreBody }
     set channel [open [setting SIGNOFF_NETLIST]]
     set text [read $channel]
     close $channel
-    if {![regexp -nocase -lineanchor {^\.subckt\s+heilo_core\s.*?^\.ends} $text body]} {
-        return ""
-    }
-    return $body
+    set coreBody ""
+    regexp -nocase -lineanchor {^\.subckt\s+heilo_core\s.*?^\.ends} $text coreBody
+    return $coreBody
 }
 
 proc bench::core_supplied {} {
@@ -335,11 +342,10 @@ proc bench::overdrive {vgate} {
     return [expr {$vgate - $xv - $vth}]
 }
 
-proc bench::held_fit {vgate {tones {2000 5000}}} {
-    lassign $tones f1 f2
+proc bench::held_fit {vgate} {
     session::send "alter vhold dc=$vgate"
     # ac lin 2 gives a single point in ngspice, so take the ends of four
-    session::send "ac lin 4 $f1 $f2"
+    session::send "ac lin 4 2000 5000"
     set plot [write {v(outp) v(outn) v(xdut.vtp) v(xdut.vtn)}]
     set h {}
     set z {}
@@ -350,10 +356,10 @@ proc bench::held_fit {vgate {tones {2000 5000}}} {
         lappend h [meas::ratio $out $in]
         lappend z [meas::magnitude $out]
     }
-    set fit [meas::fit_biquad $f1 [lindex $h 0] $f2 [lindex $h end]]
+    set fit [meas::fit_biquad 2000 [lindex $h 0] 5000 [lindex $h end]]
     dict set fit vgate $vgate
     # ipd carries 1 A of AC, so the output is the transimpedance
-    dict set fit tones $tones
+    dict set fit tones {2000 5000}
     dict set fit z [list [lindex $z 0] [lindex $z end]]
     return $fit
 }

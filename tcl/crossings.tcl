@@ -45,6 +45,11 @@ set config [runs::overlay $folder/heilo.toml [dict filter $crossings script {nam
 # again, and the document is written from it, as after a fix to this script's report.
 set reuse [expr {[info exists ::env(CROSSINGS_REUSE)] && $::env(CROSSINGS_REUSE) eq "1"}]
 
+proc handle {name} {
+    global benches folder
+    return [dict create bench $benches corner $name out $folder/$name]
+}
+
 proc start {name} {
     global config benches folder
     set out $folder/$name
@@ -53,19 +58,11 @@ proc start {name} {
     set channel [open $out/commit.txt w]
     puts $channel [runs::commit]
     close $channel
-    set command [list signoff sim $config {*}$benches --corner $name -j 1 --out $out/signoff]
-    puts [join $command]
-    set script "[join $command] >$out/output.txt 2>&1; echo \$? >$out/status.txt"
-    exec sh -c $script &
+    puts "signoff sim $config [join $benches] --corner $name -j 1 --out $out/signoff"
+    runs::start $config $benches $name $out
 }
 
-proc done {name} {
-    global folder
-    set file $folder/$name/status.txt
-    return [expr {[file exists $file] && [file size $file] > 0}]
-}
-
-set waiting [expr {$reuse ? [lmap name $names {expr {[done $name] ? [continue] : $name}}] : $names}]
+set waiting [expr {$reuse ? [lmap name $names {expr {[runs::done [handle $name]] ? [continue] : $name}}] : $names}]
 set running {}
 while {[llength $waiting] || [llength $running]} {
     while {[llength $running] < $jobs && [llength $waiting]} {
@@ -74,7 +71,7 @@ while {[llength $waiting] || [llength $running]} {
         lappend running $name
     }
     after 10000
-    set running [lmap name $running {expr {[done $name] ? [continue] : $name}}]
+    set running [lmap name $running {expr {[runs::done [handle $name]] ? [continue] : $name}}]
 }
 
 set results {}

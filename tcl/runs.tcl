@@ -121,13 +121,14 @@ proc runs::sim {config bench corner out {environment {}}} {
     return [finish [start $config $bench $corner $out $environment]]
 }
 
-# Starts such a run in the background and returns its handle for runs::finish.
+# Starts such a run in the background, of one bench or a list of them, and returns its
+# handle for runs::done and runs::finish.
 proc runs::start {config bench corner out {environment {}}} {
     file mkdir $out
     foreach name {cpu.txt output.txt status.txt} { file delete -force [file join $out $name] }
     set command [list env {*}[lmap {name value} $environment {string cat $name = $value}] \
         /usr/bin/time -f "%U %S" -o [file join $out cpu.txt] \
-        signoff sim $config $bench --corner $corner -j 1 --out [file join $out signoff]]
+        signoff sim $config {*}$bench --corner $corner -j 1 --out [file join $out signoff]]
     set script "[join [lmap word $command {shell_quote $word}]] >[shell_quote [file join $out output.txt]] 2>&1; echo \$? >[shell_quote [file join $out status.txt]]"
     exec sh -c $script &
     return [dict create bench $bench corner $corner out $out]
@@ -137,13 +138,19 @@ proc runs::shell_quote {word} {
     return "'[string map {' '\\''} $word]'"
 }
 
+# True once a run that runs::start began has written its exit code.
+proc runs::done {handle} {
+    set file [file join [dict get $handle out] status.txt]
+    return [expr {[file exists $file] && [file size $file] > 0}]
+}
+
 # Waits for a run that runs::start began and returns what runs::sim returns.
 proc runs::finish {handle} {
     set out [dict get $handle out]
     set bench [dict get $handle bench]
     set corner [dict get $handle corner]
     set done [file join $out status.txt]
-    while {![file exists $done] || [file size $done] == 0} { after 5000 }
+    while {![done $handle]} { after 5000 }
     set channel [open $done]
     set code [string trim [read $channel]]
     close $channel
