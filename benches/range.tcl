@@ -5,8 +5,9 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 bench::guard range {
     bench::open_deck range {.option klu}
-    set low [bench::two_tone 0.0 {1250 2500} 0.25e-6 1.2e-3 0.8e-3]
-    set high [bench::two_tone $bench::vdd {4000 12000} 0.25e-6 0.3e-3 0.25e-3]
+    set ends [bench::tuning_ends]
+    set low [dict get $ends low]
+    set high [dict get $ends high]
 }
 
 # FIGURES

@@ -184,6 +184,17 @@ proc bench::two_tone {vtune tones amplitude settle window} {
     return $fit
 }
 
+# TUNING ENDS
+
+# Corner and Q at vtune = 0 and vtune = VDD, doubler running, on the deck that is open.
+# The range bench and the model bench both take the transistors' ends from here.
+proc bench::tuning_ends {} {
+    variable vdd
+    set low [two_tone 0.0 {1250 2500} 0.25e-6 1.2e-3 0.8e-3]
+    set high [two_tone $vdd {4000 12000} 0.25e-6 0.3e-3 0.25e-3]
+    return [dict create low $low high $high]
+}
+
 # SEARCHES
 
 # Tuning law: the corner grows with the triode overdrive, about 0.15 V + vtune, and
