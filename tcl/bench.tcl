@@ -10,7 +10,7 @@ namespace eval bench {
     variable raw 0
     variable last {}
     variable step 20e-9             ;# tone runs: THD and spur agree with 5 ns (doc/convergence.md)
-    variable fitStep 20e-9          ;# two-tone fits and settling
+    variable fitStep 50e-9          ;# two-tone fits and settling (doc/cpu.md)
     variable options {}
 }
 

@@ -13,14 +13,14 @@ proc with {name value body} {
 
 # STEP
 
-test step-default "without HEILO_STEP a tone run and a fit both step 20 ns" -body {
+test step-default "without HEILO_STEP a tone run steps 20 ns and a fit 50 ns" -body {
     unset -nocomplain ::env(HEILO_STEP)
     list [bench::step] [bench::step tone] [bench::step fit]
-} -result {20e-9 20e-9 20e-9}
+} -result {20e-9 20e-9 50e-9}
 
 test step-override "HEILO_STEP sets the tone runs' step in seconds, and a fit keeps its own" -body {
     with HEILO_STEP 5e-9 { list [bench::step tone] [bench::step fit] }
-} -result {5e-9 20e-9}
+} -result {5e-9 50e-9}
 
 test step-use "a use other than tone or fit fails" -body {
     bench::step settle
