@@ -45,6 +45,9 @@ budget: netlist layout
 convergence: netlist layout
 	CONVERGENCE_OPTIONS="$(CONVERGENCE_OPTIONS)" tclsh tcl/convergence.tcl
 
+records: netlist layout
+	tclsh tcl/records.tcl
+
 crossings: netlist layout
 	CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)" JOBS="$(JOBS)" CROSSINGS_REUSE="$(CROSSINGS_REUSE)" tclsh tcl/crossings.tcl
 
@@ -66,4 +69,4 @@ layout-png: layout
 clean:
 	rm -rf build
 
-.PHONY: all netlist test sim budget convergence crossings layout layout-png clean
+.PHONY: all netlist test sim budget convergence records crossings layout layout-png clean

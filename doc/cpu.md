@@ -8,7 +8,7 @@ The clocked benches simulate the whole channel with the doubler running, and the
 - **Tone run.** The thd bench settles for 0.3 ms and takes its DFT over 0.5 ms, which still holds whole periods of every harmonic and of every line at k x 500 kHz +- n x 2 kHz. It used to take 2 ms.
 - **Settling.** The settle bench takes vtune from the held setting with no clocked check, and enables for 0.5 ms twice instead of 1.2 ms. The thd bench's check run measures how far the held setting lands from 6 kHz clocked (within 0.7% at tt, ss_cold and ss_hot, and 2.1% low at ff_cold), and the settling time moves by about as much.
 - **Range.** The high end uses tones of 8 and 16 kHz over 0.25 ms. The low end keeps its 0.5 ms to settle and 1 ms window, because its corner falls to 1.4 kHz at ss_cold and a shorter run read Q 7% low there.
-- **Step.** The tone runs take a largest step of 10 ns, and the two-tone fits and the settling run 20 ns. Before, every run took 50 ns, which puts about 3.8 mV of false ripple on vgate at ss_cold and reads the spur 25 dB high (doc/convergence.md).
+- **Step.** The tone runs take a largest step of 20 ns (doc/convergence.md), and the two-tone fits and the settling run 50 ns (below). A tone run at 50 ns puts about 3.8 mV of false ripple on vgate at ss_cold and reads the spur 25 dB high, but the fits and the settling time do not see it.
 
 ## Step of the tone runs
 
@@ -57,3 +57,19 @@ The changed benches give the figures of the old ones within the accuracy of the 
 | settle t_us, worst | ss_cold | 59.53 | 59.82 |
 | fc_hi_khz, q_hi | ss_cold | 17.143, 0.7223 | 17.129, 0.7216 |
 | fc_lo_khz, q_lo | ss_cold | 1.4236, 0.6749 | 1.4238, 0.6749 |
+
+## Fits and settling at 50 ns on the drawn core
+
+The two-tone fits (range, the setting searches, the model bench's transistor ends) and the settling run took a largest step of 20 ns, set with the tone runs. Their figures come from the ratio of two lines or from a 2 mV band, and the false ripple that a longer step puts on vgate reaches neither. At 50 ns they agree with 20 ns within 0.2%:
+
+| Figure | Corner | 20 ns | 50 ns |
+|---|---|---|---|
+| fc_lo_khz, q_lo | tt | 1.27248, 0.66620 | 1.27020, 0.66629 |
+| fc_hi_khz, q_hi | tt | 22.8289, 0.74682 | 22.8281, 0.74683 |
+| fc_lo_khz, q_lo | ss_cold | 0.87862, 0.65398 | 0.87977, 0.65399 |
+| fc_hi_khz, q_hi | ss_cold | 20.7092, 0.72705 | 20.7169, 0.72708 |
+| settle t_us, both edges | tt | 98.56, 87.76 | 98.60, 87.76 |
+
+The 20 ns figures are those of the range bench in the CI run of commit e0346e5, and for settling a run of `signoff sim signoff/heilo.toml settle --corner tt` on commit d7b4d20. The 50 ns figures are from `signoff sim signoff/heilo.toml range` at tt and ss_cold and settle at tt on the tree of commit 076814e, with the drawn core's extraction. The range bench then took 1017 s of CPU at tt and 959 s at ss_cold with three other runs on the machine, and the settle bench 447 s against 570 s at 20 ns.
+
+A fit that models the start-up transient was tried as a way to shorten the range bench's low end, and it did not serve (doc/failures.md).

@@ -66,3 +66,5 @@ These were met when the whole-channel benches first took the extraction of the d
 - **Common mode 90 mV high and transresistance of 115 kOhm at the 3 kHz setting.** The drawn X sinks of the cells were two fingers of 2 x sink um, where the schematic has 2 x sink fingers of 2 um, and the tracking bias's unit mirrors and follower A had the same fault. LVS merges parallel fingers, so it passed, but the models are binned by finger width: each X sink carried 0.77 uA against 0.64 uA in the schematic, the CMFB had to take the excess, and its error raised v1 and vout by 90 mV, which lowered gm_fb's overdrive. The layout now draws the schematic's fingers (W/nf) for every device. The extracted channel then gives 79.5 and 79.2 kOhm, v1 and vout within 0.4 mV of each other at 991 mV, and the 6 kHz setting at vgate = 1.7683 V against 1.7688 V on the schematic (offset bench at tt, no mismatch). The core grew from 280 x 250 um to about 121,000 um2.
 - **A tone-matched start did not shorten the thd bench's clocked search.** The held setting's vtune lands the first clocked two-tone run about 6% above 6 kHz, so the search takes two clocked runs. Starting instead from a held fit at the clocked tones (4 and 10 kHz) landed 5.4% below (5676 Hz at tt): the tones account for only half of the difference, and the clocked run reads the rest. The search starts from the held setting again.
 - **An enabled start did not shorten the range bench.** Starting the low-end run enabled, from a transient operating point with the clock stopped, and fitting after 0.5 ms gave 1.41 kHz and Q 0.72 at tt against 1.27 kHz and 0.67 after the 1.2 ms start-up, and a misfit of 0.2 at ss_hot: the doubler and the tracking bias still had to settle from the stopped clock. The low end keeps its 1.2 ms.
+- **A fit that models the start-up transient did not shorten the range bench.** The low end waits 1.2 ms for the biquad to ring down before its 0.8 ms window. We fitted the two tones by least squares together with a decaying oscillation at the fit's own poles, found again from each new fit, which recovers a synthetic biquad exactly from a window that opens 0.05 ms after the tones. On the extracted channel at ss_hot (range bench, run of the tree of commit 6e91edf that kept the whole run) it read 937 Hz from 0.3 to 1.1 ms and 942 Hz from 0.4 to 1.2 ms against 952 Hz from the settled window, and a free pole in place of the fit's gave 948, 949 and 880 Hz for three windows. vgate and both common modes are settled by 0.3 ms there, so the ringing holds more than the biquad's two poles. The low end keeps its 1.2 ms.
+
