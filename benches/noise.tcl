@@ -21,6 +21,18 @@ bench::guard noise {
     session::send "noise v(outp,outn) ipd dec 20 10 10k 1"
     # the integrated plot is the current one after .noise; its name depends on the session
     set noise [budget::noise_contributions [bench::write all]]
+
+    # SPECTRUM
+    # Kept in the run's folder for make plots. The density plot is the one before the
+    # integrated plot, and with sqrnoise it holds V2/Hz.
+    session::send "setplot previous"
+    session::send "let onoise_density = sqrt(onoise_spectrum)"
+    set spectrum [file join $bench::folder spectrum.raw]
+    file delete -force $spectrum
+    session::send "write $spectrum onoise_density"
+    if {![string match "Noise Spectral Density*" [dict get [meas::read_raw $spectrum] plot]]} {
+        error "spectrum.raw does not hold the noise density plot"
+    }
 }
 
 # CONTRIBUTIONS

@@ -69,6 +69,8 @@ vservo_hi ib_servo_hi 0 0.6
 .control
 save v(vgate_lo) v(vgate_hi) v(ph1_hi) v(ph2_hi) v(vdd_hi) i(vsup_hi) i(vtune_hi)
 tran 10n 100u
+* start-up waveforms for make plots
+write pump.raw v(vgate_lo) v(vgate_hi)
 
 * LEVELS AND RIPPLE
 meas tran level_lo avg v(vgate_lo) from=90u to=100u
