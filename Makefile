@@ -48,6 +48,15 @@ convergence: netlist layout
 crossings: netlist layout
 	CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)" JOBS="$(JOBS)" CROSSINGS_REUSE="$(CROSSINGS_REUSE)" tclsh tcl/crossings.tcl
 
+# The datasheet's curves, drawn into doc/ from runs at tt under build/plots_BENCH and from the
+# model's records in build/records when they are there.
+plots: netlist layout
+	@command -v gnuplot >/dev/null || { \
+		as_root=""; [ "$$(id -u)" = 0 ] || as_root=sudo; \
+		$$as_root apt-get install -y --no-install-recommends gnuplot-nox >/dev/null 2>&1 || { \
+			$$as_root apt-get update -qq && $$as_root apt-get install -y --no-install-recommends gnuplot-nox >/dev/null; }; }
+	PLOTS="$(PLOTS)" JOBS="$(JOBS)" PLOTS_REUSE="$(PLOTS_REUSE)" RECORDS="$(RECORDS)" tclsh tcl/plots.tcl
+
 # LAYOUT
 # Magic draws into an empty folder, so no old .mag is ever read back.
 layout:
@@ -66,4 +75,4 @@ layout-png: layout
 clean:
 	rm -rf build
 
-.PHONY: all netlist test sim budget convergence crossings layout layout-png clean
+.PHONY: all netlist test sim budget convergence crossings plots layout layout-png clean
