@@ -186,13 +186,22 @@ proc bench::two_tone {vtune tones amplitude settle window} {
 
 # TUNING ENDS
 
+# vtune, tones, settling time and window of the two-tone run at each tuning end. The model
+# bench fits its model at the same tones.
+proc bench::end_runs {} {
+    variable vdd
+    return [dict create low [list 0.0 {1250 2500} 1.2e-3 0.8e-3] high [list $vdd {4000 12000} 0.3e-3 0.25e-3]]
+}
+
 # Corner and Q at vtune = 0 and vtune = VDD, doubler running, on the deck that is open.
 # The range bench and the model bench both take the transistors' ends from here.
 proc bench::tuning_ends {} {
-    variable vdd
-    set low [two_tone 0.0 {1250 2500} 0.25e-6 1.2e-3 0.8e-3]
-    set high [two_tone $vdd {4000 12000} 0.25e-6 0.3e-3 0.25e-3]
-    return [dict create low $low high $high]
+    set ends {}
+    dict for {end run} [end_runs] {
+        lassign $run vtune tones settle window
+        dict set ends $end [two_tone $vtune $tones 0.25e-6 $settle $window]
+    }
+    return $ends
 }
 
 # SEARCHES

@@ -455,3 +455,304 @@ proc meas::pp {times values t0 t1} {
     if {$low eq ""} { error "pp: window $t0 .. $t1 holds no samples" }
     return [expr {$high - $low}]
 }
+
+# MODEL PARAMETERS
+
+# Time-weighted mean of x(t) over [t0, t1], x linear between samples.
+proc meas::average {times values t0 t1} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "average: times and values differ in length or are too short"
+    }
+    if {$t1 <= $t0 || $t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "average: window $t0 .. $t1 lies outside the run"
+    }
+    set sum 0.0
+    set previousTime {}
+    set previousValue {}
+    foreach time $times value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            error "average: $value is not a number"
+        }
+        if {$previousTime ne "" && $time > $t0 && $previousTime < $t1 && $time > $previousTime} {
+            set ta [expr {max($previousTime, $t0)}]
+            set tb [expr {min($time, $t1)}]
+            set slope [expr {($value - $previousValue) / ($time - $previousTime)}]
+            set xa [expr {$previousValue + $slope * ($ta - $previousTime)}]
+            set xb [expr {$previousValue + $slope * ($tb - $previousTime)}]
+            set sum [expr {$sum + 0.5 * ($xa + $xb) * ($tb - $ta)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    return [expr {$sum / ($t1 - $t0)}]
+}
+
+# Final level of a first-order approach, from its means over three successive windows of equal
+# length (Aitken's extrapolation). Where the last change is within tolerance, the last mean
+# stands corrected only if the changes shrink as an approach does.
+proc meas::settled_level {means tolerance} {
+    if {[llength $means] != 3} { error "settled_level: needs three window means, not [llength $means]" }
+    foreach mean $means {
+        if {![string is double -strict $mean] || $mean != $mean} {
+            error "settled_level: $mean is not a number"
+        }
+    }
+    lassign $means first second third
+    set early [expr {$second - $first}]
+    set late [expr {$third - $second}]
+    set converging [expr {$early != 0 && $late / $early > 0 && $late / $early < 0.8}]
+    if {$converging} {
+        set ratio [expr {$late / $early}]
+        return [expr {$third + $late * $ratio / (1 - $ratio)}]
+    }
+    if {abs($late) <= $tolerance} { return $third }
+    error "settled_level: the level still moves by [format %.3g $late] between windows ($means)"
+}
+
+# Peak-to-peak of x(t) over [t0, t1] about its least-squares straight line, so that a level
+# still settling is not read as ripple.
+proc meas::ripple {times values t0 t1} {
+    if {[llength $times] != [llength $values]} { error "ripple: times and values differ in length" }
+    set kept {}
+    foreach time $times value $values {
+        if {$time < $t0 || $time > $t1} continue
+        if {![string is double -strict $value] || $value != $value} {
+            error "ripple: $value is not a number"
+        }
+        lappend kept $time $value
+    }
+    set count [expr {[llength $kept] / 2}]
+    if {$count < 3} { error "ripple: window $t0 .. $t1 holds $count samples" }
+    set st 0.0
+    set sx 0.0
+    foreach {time value} $kept {
+        set st [expr {$st + $time}]
+        set sx [expr {$sx + $value}]
+    }
+    set tm [expr {$st / $count}]
+    set xm [expr {$sx / $count}]
+    set stt 0.0
+    set stx 0.0
+    foreach {time value} $kept {
+        set stt [expr {$stt + ($time - $tm) ** 2}]
+        set stx [expr {$stx + ($time - $tm) * ($value - $xm)}]
+    }
+    set slope [expr {$stx / $stt}]
+    set low {}
+    set high {}
+    foreach {time value} $kept {
+        set rest [expr {$value - $xm - $slope * ($time - $tm)}]
+        if {$low eq "" || $rest < $low} { set low $rest }
+        if {$high eq "" || $rest > $high} { set high $rest }
+    }
+    return [expr {$high - $low}]
+}
+
+# First time after t0 at which x rises through level, interpolated between samples.
+proc meas::rise_time {times values level t0} {
+    if {[llength $times] != [llength $values]} { error "rise_time: times and values differ in length" }
+    set previousTime {}
+    set previousValue {}
+    foreach time $times value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            error "rise_time: $value is not a number"
+        }
+        if {$previousTime ne "" && $time > $t0 && $previousValue < $level && $value >= $level} {
+            set crossing [expr {$previousTime + ($time - $previousTime) * ($level - $previousValue) / ($value - $previousValue)}]
+            if {$crossing >= $t0} { return $crossing }
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    error "rise_time: the signal never rises through $level after $t0"
+}
+
+# G and k3 of a symmetric cell's law i = G*(v - k3*v^3) per side, from the currents per side
+# at two differential input steps.
+proc meas::cubic_law {small currentSmall large currentLarge} {
+    foreach value [list $small $currentSmall $large $currentLarge] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "cubic_law: $value is not a number"
+        }
+    }
+    if {$small <= 0 || $large <= $small} { error "cubic_law: needs steps 0 < small < large, not $small and $large" }
+    set rs [expr {$currentSmall / $small}]
+    set rl [expr {$currentLarge / $large}]
+    if {$rs <= 0 || $rl <= 0} { error "cubic_law: the current does not follow the step ($currentSmall A at $small V, $currentLarge A at $large V)" }
+    set k3 [expr {($rs - $rl) / ($rs * $large * $large - $rl * $small * $small)}]
+    set g [expr {$rs / (1 - $k3 * $small * $small)}]
+    return [dict create g $g k3 $k3]
+}
+
+# Effective overdrive of the triode: a softplus of vgate about its knee von, of width slope.
+proc meas::overdrive {vgate von slope} {
+    set x [expr {($vgate - $von) / $slope}]
+    if {$x > 30} { return [expr {$slope * $x}] }
+    if {$x < -30} { return [expr {$slope * exp($x)}] }
+    return [expr {$slope * log(1 + exp($x))}]
+}
+
+# Least-squares coefficients c1, c2, c3 of y = c1*u + c2*u^2 + c3*u^3 in the overdrive u, each
+# point weighted. Returns {c1 c2 c3 cost}, cost being the weighted sum of squares.
+proc meas::overdrive_basis {vgates values weights von slope} {
+    set a {0.0 0.0 0.0 0.0 0.0 0.0}
+    set b {0.0 0.0 0.0}
+    foreach vgate $vgates value $values weight $weights {
+        set u [overdrive $vgate $von $slope]
+        set row [list [expr {$weight * $u}] [expr {$weight * $u * $u}] [expr {$weight * $u * $u * $u}]]
+        set y [expr {$weight * $value}]
+        lassign $row p q r
+        lset a 0 [expr {[lindex $a 0] + $p * $p}]
+        lset a 1 [expr {[lindex $a 1] + $p * $q}]
+        lset a 2 [expr {[lindex $a 2] + $p * $r}]
+        lset a 3 [expr {[lindex $a 3] + $q * $q}]
+        lset a 4 [expr {[lindex $a 4] + $q * $r}]
+        lset a 5 [expr {[lindex $a 5] + $r * $r}]
+        lset b 0 [expr {[lindex $b 0] + $p * $y}]
+        lset b 1 [expr {[lindex $b 1] + $q * $y}]
+        lset b 2 [expr {[lindex $b 2] + $r * $y}]
+    }
+    lassign $a m11 m12 m13 m22 m23 m33
+    lassign $b y1 y2 y3
+    set det [expr {$m11 * ($m22 * $m33 - $m23 * $m23) - $m12 * ($m12 * $m33 - $m23 * $m13) + $m13 * ($m12 * $m23 - $m22 * $m13)}]
+    if {$det == 0 || $det != $det} { return {} }
+    set c1 [expr {($y1 * ($m22 * $m33 - $m23 * $m23) - $m12 * ($y2 * $m33 - $m23 * $y3) + $m13 * ($y2 * $m23 - $m22 * $y3)) / $det}]
+    set c2 [expr {($m11 * ($y2 * $m33 - $m23 * $y3) - $y1 * ($m12 * $m33 - $m23 * $m13) + $m13 * ($m12 * $y3 - $y2 * $m13)) / $det}]
+    set c3 [expr {($m11 * ($m22 * $y3 - $y2 * $m23) - $m12 * ($m12 * $y3 - $y2 * $m13) + $y1 * ($m12 * $m23 - $m22 * $m13)) / $det}]
+    set cost 0.0
+    foreach vgate $vgates value $values weight $weights {
+        set u [overdrive $vgate $von $slope]
+        set cost [expr {$cost + ($weight * ($c1 * $u + $c2 * $u * $u + $c3 * $u * $u * $u - $value)) ** 2}]
+    }
+    return [list $c1 $c2 $c3 $cost]
+}
+
+# Fit of G(vgate) = c1*u + c2*u^2 + c3*u^3 in the overdrive u, by least relative error: the
+# knee and its width by a grid search refined three times, the coefficients by least squares.
+# A plain cubic in vgate misses the moderate-inversion knee that vtune = 0 sits on by several
+# per cent. Returns von, slope, c1, c2, c3 and error, the largest relative misfit.
+proc meas::fit_overdrive_law {vgates values} {
+    if {[llength $vgates] != [llength $values] || [llength $vgates] < 6} {
+        error "fit_overdrive_law: needs six or more points of vgate and G, has [llength $vgates] and [llength $values]"
+    }
+    set previous {}
+    foreach vgate $vgates value $values {
+        if {![string is double -strict $vgate] || $vgate != $vgate || ![string is double -strict $value] || $value != $value} {
+            error "fit_overdrive_law: point $vgate, $value is not a number pair"
+        }
+        if {$value <= 0} { error "fit_overdrive_law: G is $value at $vgate V" }
+        if {$previous ne "" && $vgate <= $previous} { error "fit_overdrive_law: vgate does not rise at $vgate V" }
+        set previous $vgate
+    }
+    set weights [lmap value $values {expr {1.0 / $value}}]
+    set low [lindex $vgates 0]
+    set span [expr {[lindex $vgates end] - $low}]
+    set vonLow [expr {$low - 0.5 * $span}]
+    set vonHigh [expr {$low + 0.5 * $span}]
+    set slopeLow 0.002
+    set slopeHigh 0.2
+    set best {}
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set vonStep [expr {($vonHigh - $vonLow) / 24.0}]
+        set slopeStep [expr {($slopeHigh - $slopeLow) / 16.0}]
+        for {set i 0} {$i <= 24} {incr i} {
+            set von [expr {$vonLow + $i * $vonStep}]
+            for {set j 0} {$j <= 16} {incr j} {
+                set slope [expr {$slopeLow + $j * $slopeStep}]
+                set trial [overdrive_basis $vgates $values $weights $von $slope]
+                if {$trial eq ""} continue
+                if {$best eq "" || [lindex $trial 3] < [lindex $best 5]} {
+                    set best [list $von $slope {*}$trial]
+                }
+            }
+        }
+        lassign $best von slope
+        set vonLow [expr {$von - 2 * $vonStep}]
+        set vonHigh [expr {$von + 2 * $vonStep}]
+        set slopeLow [expr {max(0.5 * $slope, $slope - 2 * $slopeStep)}]
+        set slopeHigh [expr {$slope + 2 * $slopeStep}]
+    }
+    if {$best eq ""} { error "fit_overdrive_law: no fit found" }
+    lassign $best von slope c1 c2 c3
+    set fit [dict create von $von slope $slope c1 $c1 c2 $c2 c3 $c3]
+    set worst 0.0
+    foreach vgate $vgates value $values {
+        set worst [expr {max($worst, abs([overdrive_law $fit $vgate] / $value - 1))}]
+    }
+    dict set fit error $worst
+    return $fit
+}
+
+# Value of a law of fit_overdrive_law at vgate.
+proc meas::overdrive_law {fit vgate} {
+    set u [overdrive $vgate [dict get $fit von] [dict get $fit slope]]
+    return [expr {[dict get $fit c1] * $u + [dict get $fit c2] * $u * $u + [dict get $fit c3] * $u * $u * $u}]
+}
+
+# White level and flicker corner of S(f) = white*(1 + corner/f), from its densities at two
+# frequencies.
+proc meas::noise_fit {f1 s1 f2 s2} {
+    foreach value [list $f1 $s1 $f2 $s2] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "noise_fit: $value is not a number"
+        }
+    }
+    if {$f1 <= 0 || $f2 <= $f1} { error "noise_fit: needs frequencies 0 < f1 < f2, not $f1 and $f2" }
+    if {$s1 <= 0 || $s2 <= 0} { error "noise_fit: densities must be above zero, not $s1 and $s2" }
+    set white [expr {($s2 * $f2 - $s1 * $f1) / ($f2 - $f1)}]
+    if {$white <= 0} { error "noise_fit: no white floor under $s2 at $f2 Hz" }
+    set corner [expr {($s1 / $white - 1) * $f1}]
+    if {$corner < 0} { error "noise_fit: the density rises with frequency ($s1 at $f1 Hz, $s2 at $f2 Hz)" }
+    return [dict create white $white corner $corner]
+}
+
+# Time constant of the first-order lag that gives z its phase at frequency f.
+proc meas::lag {f z} {
+    lassign $z re im
+    if {$f <= 0} { error "lag: frequency $f must be above zero" }
+    if {$re <= 0} { error "lag: the phase of $z lies beyond 90 degrees" }
+    if {$im > 0} { error "lag: $z leads" }
+    return [expr {-$im / $re / (2 * acos(-1) * $f)}]
+}
+
+# Series resistance and capacitance of a complex admittance y at frequency f.
+proc meas::series_rc {f y} {
+    if {$f <= 0} { error "series_rc: frequency $f must be above zero" }
+    lassign [ratio {1.0 0.0} $y] r x
+    if {$x >= 0} { error "series_rc: the admittance $y is not capacitive" }
+    if {$r < 0} { error "series_rc: the admittance $y has a negative resistance" }
+    return [dict create r $r c [expr {-1.0 / (2 * acos(-1) * $f * $x)}]]
+}
+
+# Largest |a/b - 1| in per cent over pairs {a b}, such as a model's corner against the
+# transistors' at each tuning end.
+proc meas::largest_deviation {pairs} {
+    if {[llength $pairs] == 0} { error "largest_deviation: no pairs" }
+    set deviations {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} { error "largest_deviation: '$pair' is not a pair" }
+        lassign $pair a b
+        foreach value $pair {
+            if {![string is double -strict $value] || $value != $value} {
+                error "largest_deviation: $value is not a number"
+            }
+        }
+        if {$b == 0} { error "largest_deviation: reference of zero" }
+        lappend deviations [expr {100.0 * abs($a / $b - 1)}]
+    }
+    return [worst $deviations max]
+}
+
+# vgate within 0.3 V of near at which a law of fit_overdrive_law gives G, by bisection.
+proc meas::equivalent_vgate {fit g near} {
+    set low [expr {$near - 0.3}]
+    set high [expr {$near + 0.3}]
+    if {[overdrive_law $fit $low] > $g || [overdrive_law $fit $high] < $g} {
+        error "equivalent_vgate: G of $g lies outside the law within 0.3 V of $near V"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[overdrive_law $fit $middle] < $g} { set low $middle } else { set high $middle }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
