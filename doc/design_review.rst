@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started. Concrete cases were worked through it by hand against the kit's model files, and only faults that could be shown were kept. The plan was fixed before the cells were designed. A second reading of the plan and the specification later added cases C1 to C4, reading the first cut back against its benches added C5 to C10, the second review of the revised plan gave R13 to R17, and a review of the redesign (tracking bias, averaging replica CMFB) gave D1 to D8. Each row names the test or run that covers it. Rows whose part comes later stand in signoff/pending.
+The plan was reviewed before design work started. Concrete cases were worked through it by hand against the kit's model files, and only faults that could be shown were kept. The plan was fixed before the cells were designed. A second reading of the plan and the specification later added cases C1 to C4, reading the first cut back against its benches added C5 to C10, the second review of the revised plan gave R13 to R17, and a review of the redesign (tracking bias, averaging replica CMFB) gave D1 to D8. A study of Q at the top of the tuning range on the drawn core gave Q1. Each row names the test or run that covers it. Rows whose part comes later stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work started. Concrete cases were worked thr
      - At vtune = 0 the overdrive is 0.13 to 0.25 V and gm 0.36 to 0.53 uS. Plain mirrors load v1 with about 130 nS, so Q falls to 0.50 to 0.55, and a model with Q = 0.707 misses model_fc.
      - major
      - Cascoded p-mirror outputs and CMFB sinks, for 25 MOhm or more per side on v1 and vout. The node conductance is measured and carried in the model.
-     - Rows node_g_v1 and node_g_vout (nodes bench); q_low at every corner.
+     - Rows node_g_v1 and node_g_vout (nodes bench); q_low at every corner; the model carries g1 and g2 from its own .ac of the cells and CMFB copies (row model_fc).
    * - R5
      - At vtune = 0, X follows its cell's input common mode, so 10 mV between the common modes of v1 and vout moves Q by 2.4 to 4.3%. Identical CMFB cells on nodes with four branches and one leave that much.
      - major
@@ -46,7 +46,7 @@ The plan was reviewed before design work started. Concrete cases were worked thr
      - nfet_g5v0d10v5 and nfet_01v8 bins end at L = 20.2 um, so a W/L of 1/60 triode has no model as one device. A planted fault that doubles a 12.6 um segment crashes ngspice, which is no catch.
      - minor
      - Every long device is a chain of segments of 8 um or less. The planted triode fault doubles the segment count.
-     - The netlists; the fault entry comes with the planted faults (pending).
+     - The netlists; fault triode_segments, which doubles the segment count at 7.25 um.
    * - R8
      - When en falls, vgate stays at up to 3.3 V on its hold capacitor and the outputs float, so the settle bench starts from an undefined state.
      - minor
@@ -141,7 +141,7 @@ The plan was reviewed before design work started. Concrete cases were worked thr
      - Once the core is drawn, a patch to the heilo_gm schematic never reaches the whole-channel benches, so the model-moving fault reads as not caught.
      - major
      - The fault is declared on model_fc, which takes G from heilo_gm runs, and lvs of the core trips as well.
-     - Comes with the model (pending).
+     - Fault triode_segments (sixteen segments of 7.25 um in heilo_gm), declared on model_fc. On a patched copy, lvs of the core fails with 37 nfet_g5v0d10v5 in the layout against 61 in the schematic (signoff run signoff/core.toml --only lvs).
    * - R17
      - Grounded C1 and C2 would need 120,000 um2 of MIM; with floating capacitors the common-mode pole is only the node's own 1.9 pF.
      - minor
@@ -187,3 +187,8 @@ The plan was reviewed before design work started. Concrete cases were worked thr
      - minor
      - Kept because the vtune = 0 corner must stay above the 0.8 kHz floor at ss_cold (0.68 kHz held fit at W = 1.7 um) while staying under 3 kHz at ff_cold (1.8 kHz).
      - Row fc_low at every corner; the floor is noted, not a row.
+   * - Q1
+     - The range bench fits Q at 4 and 12 kHz, well below the top corner (23 to 33 kHz at tt and ff_cold). The cells' excess phase then reads only in part as Q, so the fit gives 0.770 at ff_cold where the held channel's own pole pair has Q = 0.853, and at ff_hot_lv_rchigh, where the corner falls to 16 kHz, the fit reads 0.814.
+     - major
+     - None yet. The flipped-follower loop crosses at 3 to 4 times the top corner, where the plan asks for 30 times. A faster loop with C2/C1 brought back toward 2 is the fix, and longer series resistors on C2 alone would bring the crossing to an estimated 0.768. Open as q_pole_high and crossing_q_high.
+     - qheld and qparts benches through tcl/qstudy.tcl (Crossings, section on Q at vtune = VDD); row q_high.
