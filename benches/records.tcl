@@ -118,8 +118,12 @@ bench::guard records {
     }
     set linear [model::cpu_seconds]
 
+    session::stop
+
     # POINTS CHECKED ON THE TRANSISTORS
-    # make records passes the transistors' vtune of their 3 and 6 kHz settings in HEILO_VTUNES.
+    # Each point runs in a session of its own, so its CPU time is that of the model alone. make
+    # records passes the transistors' vtune of their 3 and 6 kHz settings in HEILO_VTUNES, and
+    # the model is fitted there at the tones of the transistors' setting search.
     set checked {}
     if {[info exists ::env(HEILO_VTUNES)] && [string trim $::env(HEILO_VTUNES)] ne ""} {
         foreach vtune $::env(HEILO_VTUNES) {
@@ -127,14 +131,19 @@ bench::guard records {
                 error "HEILO_VTUNES holds $vtune; give vtune values from 0 to VDD"
             }
             set pointStart [model::cpu_seconds]
-            set fit [corner_at $vtune]
+            model::open_model records_point $osdi [dict get $parameters values]
+            set fit [model::fit $vtune {4000 10000}]
+            session::stop
             lappend checked [list $vtune [dict get $fit fc] [expr {[model::cpu_seconds] - $pointStart}]]
         }
     }
 
-    # THE THD ROW'S POINT: 200 MV AT 2 KHZ, 6 KHZ SETTING
+    # THE THD ROW'S POINT: 200 MV AT 2 KHZ, AT THE TRANSISTORS' 6 KHZ SETTING WHERE GIVEN
+    set thdVtune [expr {[llength $checked] == 2 ? [lindex $checked 1 0] : $six}]
     set pointStart [model::cpu_seconds]
-    set point [tone_lines $six 2000.0 $fullScale]
+    model::open_model records_thd $osdi [dict get $parameters values]
+    set rowPoint [tone_lines $thdVtune 2000.0 $fullScale]
+    session::stop
     set pointCpu [expr {[model::cpu_seconds] - $pointStart}]
 }
 
@@ -172,7 +181,7 @@ foreach limit {-36 -42} {
         bench::figure amplitude_[expr {-$limit}]db_mv $reached
     }
 }
-bench::figure thd_2k_200mv_db [meas::thd $point]
+bench::figure thd_2k_200mv_db [meas::thd $rowPoint]
 set index 0
 foreach point $checked {
     lassign $point vtune fc cpu

@@ -10,11 +10,28 @@ cd $root
 set config signoff/heilo.toml
 set corners {tt ss_cold ss_hot ff_cold}
 set folder build/records
-set commit [runs::commit]
+# With RECORDS_REUSE=1 a run that finished under build/records is read again, not rerun.
+set reuse [expr {[info exists ::env(RECORDS_REUSE)] && $::env(RECORDS_REUSE) eq "1"}]
+
 file mkdir $folder
+if {$reuse && [file exists $folder/commit.txt]} {
+    set commit [string trim [exec cat $folder/commit.txt]]
+    set current [runs::commit]
+    if {$current ne $commit} { set commit "$commit, and $current for the runs made again" }
+} else {
+    set commit [runs::commit]
+}
 set channel [open $folder/commit.txt w]
 puts $channel $commit
 close $channel
+
+proc start {bench corner out {environment {}}} {
+    global config reuse
+    if {$reuse && [file exists $out/status.txt] && [string trim [exec cat $out/status.txt]] eq "0"} {
+        return [dict create bench $bench corner $corner out $out]
+    }
+    return [runs::start $config $bench $corner $out $environment]
+}
 
 proc failed {run what} {
     if {[dict get $run status] != 0 || [dict size [dict get $run figures]] == 0} {
@@ -25,11 +42,11 @@ proc failed {run what} {
 # TRANSISTOR POINTS AT TT
 # Each runs on one core, side by side with the model's other corners.
 set transistors [dict create \
-    setting_3k [runs::start $config setting_3k tt $folder/transistors_3k] \
-    thd [runs::start $config thd tt $folder/transistors_thd]]
+    setting_3k [start setting_3k tt $folder/transistors_3k] \
+    thd [start thd tt $folder/transistors_thd]]
 set models {}
 foreach corner [lrange $corners 1 end] {
-    dict set models $corner [runs::start $config records $corner $folder/$corner]
+    dict set models $corner [start records $corner $folder/$corner]
 }
 dict for {name handle} $transistors {
     set run [runs::finish $handle]
@@ -39,7 +56,7 @@ dict for {name handle} $transistors {
 set three [dict get $transistors setting_3k figures]
 set six [dict get $transistors thd figures]
 set vtunes [list [runs::figure $three vtune_v] [runs::figure $six vtune_v]]
-dict set models tt [runs::start $config records tt $folder/tt [list HEILO_VTUNES $vtunes]]
+dict set models tt [start records tt $folder/tt [list HEILO_VTUNES $vtunes]]
 
 # MODEL RECORDS
 set results {}
@@ -75,7 +92,7 @@ set lines {}
 lappend lines "# Records of the model" ""
 lappend lines "The Verilog-A model (model/heilo.va) gives the records that are too long for the transistors in CI: the whole tuning curve and the linearity at 1 kHz. At each corner the model takes its parameters from the same block runs as the model bench (heilo_gm, the doubler, heilo_caps, heilo_cmfb and the front), and then runs alone. The figures below come from `make records` on commit $commit, which ran `signoff sim signoff/heilo.toml records` at the four corners and the transistor benches setting_3k and thd at tt." ""
 lappend lines "## Tuning curve" ""
-lappend lines "Corner (kHz) and Q of the model against vtune, as a share of VDD, in 20 steps. The curve file has 40 steps and gives the datasheet's plot." ""
+lappend lines "Corner (kHz) and Q of the model against vtune, as a share of VDD, in 20 steps. The curve file has 40 steps and gives the datasheet's plot. Each point is a second-order fit of the model's .ac at 0.7 and 1.4 times its corner, which reads the cells' excess phase as Q in full. The range bench fits the transistors at fixed tones (4 and 12 kHz at vtune = VDD), where the model agrees with it within 1.1% in corner at every corner (row model_fc), and reads a lower Q near the top of the range (design review, Q1)." ""
 set header "| vtune / VDD |"
 set rule "|---|"
 foreach corner $corners {
@@ -144,7 +161,7 @@ foreach corner $corners {
 lappend lines ""
 
 lappend lines "## Points checked on the transistors" ""
-lappend lines "At tt, the transistors' 3 and 6 kHz settings come from the clocked searches of the benches setting_3k and thd (drawn core extracted, other blocks schematic), and the model gives its corner at the same vtune. THD at 200 mV and 2 kHz is taken at each one's own 6 kHz setting. CPU is user and system time. A transistor bench's time is that of the whole bench (the held search, the clocked searches and, for THD, the tone run), since its point needs all of them, and the model's is that of its analyses for the point alone, after its parameter runs, which took [format %.0f [figure tt cpu_parameters_s]] s." ""
+lappend lines "At tt, the transistors' 3 and 6 kHz settings come from the clocked searches of the benches setting_3k and thd (drawn core extracted, other blocks schematic), and the model gives its corner at the same vtune. The model's corner there is fitted at the same 4 and 10 kHz tones as the transistors' search, and THD at 200 mV and 2 kHz is taken at the transistors' 6 kHz setting. CPU is user and system time. A transistor bench's time is that of the whole bench (the held search, the clocked searches and, for THD, the tone run), since its point needs all of them, and the model's is that of an ngspice session of its own for the point alone, after its parameter runs, which took [format %.0f [figure tt cpu_parameters_s]] s." ""
 lappend lines "| Point | Transistors | Model | CPU, transistors (s) | CPU, model (s) |" "|---|---|---|---|---|"
 foreach index {1 2} name {setting_3k thd} label {{Corner at the 3 kHz setting} {Corner at the 6 kHz setting}} {
     set vtune [figure tt checked${index}_vtune_v]

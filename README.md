@@ -106,11 +106,12 @@ make crossings CROSSINGS=ss_cold_hv_rclow CROSSING_BENCHES=gmdc JOBS=1   # a tri
 make crossings CROSSINGS_REUSE=1   # rewrite doc/crossings.md from the finished runs under build/crossings
 make layout # draw the core into build/layout/heilo_core.gds
 make layout-png # and its picture, doc/heilo_core.png
+make records  # the model's tuning curve and linearity at every corner, into doc/records.md
 make plots  # the datasheet's curves into doc/, from runs at tt and the model's records
 make plots PLOTS=noise,vgate PLOTS_REUSE=1   # some of them, from the finished runs under build/plots_BENCH
 ```
 
-The tone runs, two-tone fits and settling runs of the clocked benches take a largest time step of 20 ns, and the doubler bench 10 ns, from the convergence study in doc/convergence.md (make convergence on commit 70ee4ef at ss_cold: THD within 0.01 dB and spur within 0.4 dB of 5 ns, ripple within 5% of 1 ns). HEILO_STEP (in seconds) and HEILO_OPTIONS (.option words) override the tone runs' step and add options for that study alone. make convergence and make crossings run outside CI, through an overlay configuration under build/ that includes signoff/heilo.toml and adds the doubler copies or the crossing corners; the study runs its three thd steps side by side, and make crossings runs JOBS crossings at once, one core each.
+The tone runs of the clocked benches take a largest time step of 20 ns, and the doubler bench 10 ns, from the convergence study in doc/convergence.md (make convergence on commit 70ee4ef at ss_cold: THD within 0.01 dB and spur within 0.4 dB of 5 ns, ripple within 5% of 1 ns). The two-tone fits and the settling run take 50 ns, where the corner, Q and settling time agree with 20 ns within 0.2% (doc/cpu.md). HEILO_STEP (in seconds) and HEILO_OPTIONS (.option words) override the tone runs' step and add options for that study alone. make convergence and make crossings run outside CI, through an overlay configuration under build/ that includes signoff/heilo.toml and adds the doubler copies or the crossing corners; the study runs its three thd steps side by side, and make crossings runs JOBS crossings at once, one core each.
 
 The datasheet is doc/datasheet.md. make plots draws its curves, also outside CI. It runs the noise, settle and pump benches at tt through signoff sim, JOBS at a time (2 by default), takes the noise density, the settling transient and the doubler's start-up from the raw files that they leave in their run folders, and runs the gnuplot scripts in doc/plots on them. The model's tuning and linearity curves are drawn when build/records holds their records at all four corners, and PLOTS=tuning or PLOTS=linearity fails without them. Each picture names the run that made it. `tclsh tcl/results.tcl --datasheet build/signoff/heilo/report.json` prints the datasheet's results table, with the netlist of each row.
 
@@ -138,6 +139,7 @@ GNU make exits 0 or 2. On a failure it prints the reason and the failed step's o
 | tclsh 8.6 with tcllib and tcltest | scripts, benches and tests |
 | Magic, netgen, KLayout | draw the core and check it (DRC, LVS and extraction through signoff) |
 | GNU make | drives the build |
+| OpenVAF | compiles the Verilog-A model for ngspice's OSDI |
 | gnuplot (Debian's gnuplot-nox) | draws the datasheet's curves; make plots installs it when it is missing |
 
 The SKY130 kit is expected under $PDK_ROOT (sky130A). `.ci/run` installs the Debian packages it needs, checks that the other tools are on the PATH and runs `make test`.
