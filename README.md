@@ -67,6 +67,21 @@ The triode overdrive vgate - Vx - Vth at the held settings is 189 to 236 mV at 3
 
 The rows that are unmet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints. The crossings outside the locked corners are in doc/crossings.md, where Q at vtune = VDD reaches 0.814 at ff, 1.35 V, 70 C with high passives, and the step study of the clocked benches is in doc/convergence.md.
 
+## Model
+
+model/heilo.va is a Verilog-A model of the whole channel between the pins of heilo, for system simulation in place of the transistors. OpenVAF compiles it and ngspice loads it through OSDI (`pre_osdi heilo.osdi`, instance names starting with N). It holds the transresistance front with its TIA pole, the biquad as its state equations, the cells' current law with its cubic term, each cell's excess phase as a lag of its input, the floating capacitors behind their series resistors, the node conductances and the nodes' common modes, vgate from a straight law in vtune with the doubler's ripple as a sine at the clock, the cells' white and flicker noise referred to their inputs, and enable as a smooth switch of the currents, the doubler and the parked nodes. It uses no event or delay function.
+
+The model bench (benches/model.tcl, row model_fc) takes every parameter fresh at the corner that signoff sets, from short runs of the blocks: G of heilo_gm against vgate and its cubic term from a DC sweep, the node conductances and excess phase from .ac runs, the cells' noise from .noise, C and series R from an .ac of heilo_caps, R_F and the TIA pole from heilo_front, and vgate, its ripple and the nodes' common modes from a clocked run of the drawn core with both CMFB cells and the capacitors. It then fits the model's corner at both tuning ends at the range bench's tones, runs the range bench's own two-tone transients of the transistors, and prints the larger error. The parameter runs take about 4 minutes of CPU and the model a second. The planted fault triode_segments draws the triode of heilo_gm in sixteen segments in place of eight, which the model follows while the whole-channel benches simulate the drawn core, so it must fail model_fc.
+
+| Corner | Model corner, vtune = 0 / VDD (kHz) | Transistors (kHz) | Error, worst end |
+|---|---|---|---|
+| tt | 1.2804 / 22.749 | 1.2725 / 22.829 | 0.63% |
+| ss_cold | 0.8891 / 20.649 | 0.8798 / 20.717 | 1.06% |
+| ss_hot | 0.9602 / 14.892 | 0.9526 / 14.944 | 0.80% |
+| ff_cold | 1.7204 / 32.661 | 1.7154 / 32.783 | 0.37% |
+
+These are from `signoff sim signoff/heilo.toml model` at each corner, at tt on the model branch's tree of commit 6e91edf with the fits at 20 ns, and at the other three on commit 1499cbe with the fits at 50 ns. `make records` runs the model alone at every corner for the whole tuning curve and the linearity at 1 kHz, and checks three of their points on the transistors at tt (doc/records.md).
+
 ## Layout
 
 The core is drawn as one cell, heilo_core, by layout/heilo_core.tcl, which places the kit's generated devices in Magic and draws its own wires. Every device size of the core is in the tables at the top of the script, so a change of width, finger count or segment count is one edit, and the core widens to its widest row.

@@ -126,11 +126,15 @@ vgate at vtune = 0 and at vtune = VDD after en rises at 10 us, with the doubler 
 
 ### Tuning curve of the model
 
-Not available yet. The curve of corner and Q against vtune at the four corners will be drawn into heilo_tuning.png from the Verilog-A model's records (build/records/tuning_CORNER.dat, from `make records`), which are not built yet.
+![Tuning of the model](heilo_tuning.png)
+
+Corner and Q of the Verilog-A model against vtune at the four corners, from `make records` (doc/records.md, runs of commit 1499cbe with the tt run made again on commit 4169dca). Each point is a second-order fit of the model's .ac at 0.7 and 1.4 times its corner, so Q near the top of the range includes the cells' excess phase in full, where the range bench's fixed tones read it in part. The model matches the transistors' range bench within 1.1% at both tuning ends at every corner (row model_fc), and at tt it reads the corner 8.0% high at the transistors' 3 kHz setting and 2.5% high at their 6 kHz setting.
 
 ### Linearity of the model
 
-Not available yet. THD and HD3 at 1 kHz against the output amplitude, with the -36 dB limit and the -42 dB stretch goal, will be drawn into heilo_linearity.png from the model's records (build/records/linearity_CORNER.dat), which are not built yet.
+![Linearity of the model](heilo_linearity.png)
+
+THD and HD3 of the model at 1 kHz against the peak differential output, at its 6 kHz setting, from the same records. The model's distortion is the cubic term of the cells' current law from a DC sweep of heilo_gm, and at tt it gives -41.0 dB at 200 mV and 2 kHz where the transistors give -59.0 dB (thd bench at tt, commit 1499cbe). The model's linearity record is therefore pessimistic by about 18 dB, and the thd row is held on the transistors.
 
 ### Layout
 
@@ -143,4 +147,5 @@ The drawn core (clock generator, doubler, tracking bias and the three transcondu
 The items below stand in signoff/pending with their figures and reasons.
 - Under mismatch at tt, the held DC transresistance at the 3 kHz and 6 kHz settings leaves the 76 to 84 kOhm window in 6 and 1 of 30 samples, and the common modes of v1 and vout differ by up to 19.4 mV against 10 mV (rows rt_mm_3k, rt_mm_6k and cm_match_mm, offset bench in the CI run of commit e0346e5).
 - Q at vtune = VDD reaches 0.814 at the crossing of ff devices, 1.35 V, 70 C and high passives, which the locked corners leave out (`make crossings` on commit aabf57f).
-- The Verilog-A model, its agreement row model_fc and the planted fault that must move it are not built yet.
+- The Verilog-A model's corner between the tuning ends and its cubic term are less accurate than at the ends, as given under the model's curves.
+- The pole-pair Q of the filter at vtune = VDD is 0.853 at ff_cold in the held channel, where the range bench's fit reads 0.770.

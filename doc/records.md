@@ -1,10 +1,10 @@
 # Records of the model
 
-The Verilog-A model (model/heilo.va) gives the records that are too long for the transistors in CI: the whole tuning curve and the linearity at 1 kHz. At each corner the model takes its parameters from the same block runs as the model bench (heilo_gm, the doubler, heilo_caps, heilo_cmfb and the front), and then runs alone. The figures below come from `make records` on commit 1499cbe, which ran `signoff sim signoff/heilo.toml records` at the four corners and the transistor benches setting_3k and thd at tt.
+The Verilog-A model (model/heilo.va) gives the records that are too long for the transistors in CI: the whole tuning curve and the linearity at 1 kHz. At each corner the model takes its parameters from the same block runs as the model bench (heilo_gm, the doubler, heilo_caps, heilo_cmfb and the front), and then runs alone. The figures below come from `make records` on commit 1499cbe, and 4169dca for the runs made again, which ran `signoff sim signoff/heilo.toml records` at the four corners and the transistor benches setting_3k and thd at tt.
 
 ## Tuning curve
 
-Corner (kHz) and Q of the model against vtune, as a share of VDD, in 20 steps. The curve file has 40 steps and gives the datasheet's plot.
+Corner (kHz) and Q of the model against vtune, as a share of VDD, in 20 steps. The curve file has 40 steps and gives the datasheet's plot. Each point is a second-order fit of the model's .ac at 0.7 and 1.4 times its corner, which reads the cells' excess phase as Q in full. The range bench fits the transistors at fixed tones (4 and 12 kHz at vtune = VDD), where the model agrees with it within 1.1% in corner at every corner (row model_fc), and reads a lower Q near the top of the range (design review, Q1).
 
 | vtune / VDD | tt fc | tt Q | ss_cold fc | ss_cold Q | ss_hot fc | ss_hot Q | ff_cold fc | ff_cold Q |
 |---|---|---|---|---|---|---|---|---|
@@ -73,11 +73,11 @@ THD (harmonics 2 to 9) and HD3 of the model at its 6 kHz setting with a 1 kHz to
 
 ## Points checked on the transistors
 
-At tt, the transistors' 3 and 6 kHz settings come from the clocked searches of the benches setting_3k and thd (drawn core extracted, other blocks schematic), and the model gives its corner at the same vtune. THD at 200 mV and 2 kHz is taken at each one's own 6 kHz setting. CPU is user and system time. A transistor bench's time is that of the whole bench (the held search, the clocked searches and, for THD, the tone run), since its point needs all of them, and the model's is that of its analyses for the point alone, after its parameter runs, which took 240 s.
+At tt, the transistors' 3 and 6 kHz settings come from the clocked searches of the benches setting_3k and thd (drawn core extracted, other blocks schematic), and the model gives its corner at the same vtune. The model's corner there is fitted at the same 4 and 10 kHz tones as the transistors' search, and THD at 200 mV and 2 kHz is taken at the transistors' 6 kHz setting. CPU is user and system time. A transistor bench's time is that of the whole bench (the held search, the clocked searches and, for THD, the tone run), since its point needs all of them, and the model's is that of an ngspice session of its own for the point alone, after its parameter runs, which took 145 s.
 
 | Point | Transistors | Model | CPU, transistors (s) | CPU, model (s) |
 |---|---|---|---|---|
-| Corner at the 3 kHz setting (vtune 0.078 V) | 3.007 kHz | 2.539 kHz (-15.6%) | 416 | 0.00 |
-| Corner at the 6 kHz setting (vtune 0.259 V) | 6.006 kHz | 5.821 kHz (-3.1%) | 1378 | 0.00 |
-| THD at 200 mV, 2 kHz | -59.0 dB | -41.2 dB | 1378 | 5.14 |
+| Corner at the 3 kHz setting (vtune 0.078 V) | 3.007 kHz | 3.249 kHz (+8.0%) | 416 | 0.02 |
+| Corner at the 6 kHz setting (vtune 0.259 V) | 6.006 kHz | 6.153 kHz (+2.5%) | 1378 | 0.03 |
+| THD at 200 mV, 2 kHz | -59.0 dB | -41.0 dB | 1378 | 4.26 |
 
