@@ -68,3 +68,8 @@ These were met when the whole-channel benches first took the extraction of the d
 - **An enabled start did not shorten the range bench.** Starting the low-end run enabled, from a transient operating point with the clock stopped, and fitting after 0.5 ms gave 1.41 kHz and Q 0.72 at tt against 1.27 kHz and 0.67 after the 1.2 ms start-up, and a misfit of 0.2 at ss_hot: the doubler and the tracking bias still had to settle from the stopped clock. The low end keeps its 1.2 ms.
 - **A fit that models the start-up transient did not shorten the range bench.** The low end waits 1.2 ms for the biquad to ring down before its 0.8 ms window. We fitted the two tones by least squares together with a decaying oscillation at the fit's own poles, found again from each new fit, which recovers a synthetic biquad exactly from a window that opens 0.05 ms after the tones. On the extracted channel at ss_hot (range bench, run of the tree of commit 6e91edf that kept the whole run) it read 937 Hz from 0.3 to 1.1 ms and 942 Hz from 0.4 to 1.2 ms against 952 Hz from the settled window, and a free pole in place of the fit's gave 948, 949 and 880 Hz for three windows. vgate and both common modes are settled by 0.3 ms there, so the ringing holds more than the biquad's two poles. The low end keeps its 1.2 ms.
 
+
+## Model
+
+- **The planted triode fault first joined the output mirrors.** Its eight added segments were drawn where a drain pin fell on the wire of heilo_gm's o2n output, so the chain's ninth segment hung on that output and xschem stopped with exit 10. The segments now sit clear of every other wire, and the netlist holds all sixteen in series from xp to xn. With the fault, the model bench at tt reads the model's corner 47.0% low (0.673 and 12.16 kHz against the transistors' 1.270 and 22.83 kHz), and lvs of the core fails (37 nfet_g5v0d10v5 in the layout against 61 in the schematic).
+- **A check of the model at other tones than the transistors' read a false error.** The first records fitted the model at 0.7 and 1.4 times its own corner where the transistors' setting search fits at 4 and 10 kHz, and read the model's corner 15.6% low at the 3 kHz setting. At the same tones it reads 8.0% high. The fit of a response that is not second order depends on its tones, so every comparison with the transistors now uses theirs.
