@@ -75,12 +75,12 @@ The model bench (benches/model.tcl, row model_fc) takes every parameter fresh at
 
 | Corner | Model corner, vtune = 0 / VDD (kHz) | Transistors (kHz) | Error, worst end |
 |---|---|---|---|
-| tt | 1.2804 / 22.749 | 1.2725 / 22.829 | 0.63% |
+| tt | 1.2755 / 22.743 | 1.2702 / 22.828 | 0.42% |
 | ss_cold | 0.8891 / 20.649 | 0.8798 / 20.717 | 1.06% |
 | ss_hot | 0.9602 / 14.892 | 0.9526 / 14.944 | 0.80% |
 | ff_cold | 1.7204 / 32.661 | 1.7154 / 32.783 | 0.37% |
 
-These are from `signoff sim signoff/heilo.toml model` at each corner, at tt on the model branch's tree of commit 6e91edf with the fits at 20 ns, and at the other three on commit 1499cbe with the fits at 50 ns. `make records` runs the model alone at every corner for the whole tuning curve and the linearity at 1 kHz, and checks three of their points on the transistors at tt (doc/records.md).
+These are from the model bench in the CI run of commit 4875493. With the planted fault, `signoff sim signoff/heilo.toml model --corner tt` on a copy of commit 1499cbe with the patch of commit fada700 applied reads the model's corner at 0.673 and 12.16 kHz against the transistors' 1.270 and 22.83 kHz, 47.0% low. `make records` runs the model alone at every corner for the whole tuning curve and the linearity at 1 kHz, and checks three of their points on the transistors at tt (doc/records.md).
 
 ## Layout
 
