@@ -1,6 +1,6 @@
 CONFIG := signoff/heilo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := range thd noise settle offset thd_mm gain iq stab start gmdc nodes pump
+BENCHES := range thd noise settle offset thd_mm gain iq stab cmloops start gmdc nodes pump
 TABLE := build/table/spec/table.md
 BENCH ?= range
 CORNER ?= tt

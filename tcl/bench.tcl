@@ -259,11 +259,11 @@ proc bench::transimpedance {run f} {
 
 # The clock stands still, en is high from the start and vgate is set through its probe pin,
 # so the circuit has an operating point for .ac, .noise and .dc. The doubler's own noise
-# and ripple are left out.
-proc bench::open_held {name {probe 0}} {
+# and ripple are left out. Lines of extra are added to the fixture.
+proc bench::open_held {name {probe 0} {extra {}}} {
     variable vdd
     set vdd [setting SIGNOFF_VDD]
-    set lines [list ".param vgate_set=[expr {$vdd + 0.3}]" "vhold vgate 0 {vgate_set}"]
+    set lines [concat [list ".param vgate_set=[expr {$vdd + 0.3}]" "vhold vgate 0 {vgate_set}"] $extra]
     # With probe, a threshold probe of gm_fwd's first triode segment for bench::overdrive: the
     # same device on vgate, with its source and drain both on the cell's X node, so it carries
     # no current. It draws its own mismatch in a mismatch sample, so its threshold stands for

@@ -366,6 +366,59 @@ proc meas::held_offset {out ipd iset v1Cm voutCm} {
         ipd [lindex $ipd 1] iset [lindex $iset 1] v1_cm [lindex $v1Cm 1] vout_cm [lindex $voutCm 1]]
 }
 
+# LOOP GAIN
+
+# Phase margin of a return ratio T, given as complex {re im} values over rising frequencies.
+# The phase is unwrapped from the first point, which must lie inside the loop's bandwidth
+# (|T| above 1). Every fall of |T| through 1 is a crossing, found by interpolation in log f;
+# returns the least margin 180 + phase there, with its crossing frequency and the count.
+proc meas::loop_margin {frequencies values} {
+    if {[llength $frequencies] != [llength $values]} {
+        error "loop_margin: [llength $frequencies] frequencies against [llength $values] values"
+    }
+    if {[llength $frequencies] < 2} { error "loop_margin: fewer than two points" }
+    set pi [expr {acos(-1)}]
+    set points {}
+    set previousF {}
+    set previousPhase {}
+    foreach f $frequencies z $values {
+        if {[llength $z] != 2} { error "loop_margin: '$z' is not a complex value" }
+        foreach value [concat $f $z] {
+            if {![string is double -strict $value] || $value != $value} {
+                error "loop_margin: $value is not a number"
+            }
+        }
+        if {$f <= 0 || ($previousF ne "" && $f <= $previousF)} {
+            error "loop_margin: frequencies must rise from above zero ($previousF then $f)"
+        }
+        set phase [expr {atan2([lindex $z 1], [lindex $z 0]) * 180 / $pi}]
+        if {$previousPhase ne ""} {
+            set phase [expr {$phase - 360 * round(($phase - $previousPhase) / 360.0)}]
+        }
+        lappend points [list $f [magnitude $z] $phase]
+        set previousF $f
+        set previousPhase $phase
+    }
+    if {[lindex $points 0 1] <= 1} { error "loop_margin: |T| is [lindex $points 0 1] at the first point, not above 1" }
+    set worst {}
+    set crossings 0
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a f0 m0 p0
+        lassign $b f1 m1 p1
+        if {!($m0 > 1 && $m1 <= 1)} continue
+        incr crossings
+        set share [expr {log($m0) / (log($m0) - log($m1))}]
+        set f [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+        set margin [expr {180 + $p0 + $share * ($p1 - $p0)}]
+        if {$worst eq "" || $margin < [dict get $worst margin]} {
+            set worst [dict create margin $margin crossing $f]
+        }
+    }
+    if {$worst eq ""} { error "loop_margin: |T| never falls through 1 up to [lindex $points end 0] Hz" }
+    dict set worst crossings $crossings
+    return $worst
+}
+
 # WORST CASE
 
 # The worst of several values of one figure. direction is max (a limit from above),

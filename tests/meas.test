@@ -340,6 +340,74 @@ test search-out-of-range "a target beyond the range fails" -body {
     meas::search law 6000.0 0.5 1000.0 0.0 1.65 0.01 6
 } -returnCodes error -match glob -result {search: target*}
 
+# LOOP GAIN
+
+# Return ratio k / ((j f / f1) (1 + j f / f2) ... ) over a log grid of 50 points a decade.
+proc loop {k f1 poles} {
+    set frequencies {}
+    set values {}
+    for {set index 0} {$index <= 350} {incr index} {
+        set f [expr {10 ** (1 + $index / 50.0)}]
+        set t [meas::ratio [list $k 0.0] [list 0.0 [expr {$f / $f1}]]]
+        foreach pole $poles {
+            set t [meas::ratio $t [list 1.0 [expr {$f / $pole}]]]
+        }
+        lappend frequencies $f
+        lappend values $t
+    }
+    return [list $frequencies $values]
+}
+
+test margin-known-answer "an integrator crossing at its 100 kHz pole has 45 degrees there" -body {
+    set found [meas::loop_margin {*}[loop 1.0 [expr {sqrt(2) * 1e5}] 1e5]]
+    list [near [dict get $found margin] 45 0.01] [near [dict get $found crossing] 1e5 0.01] [dict get $found crossings]
+} -result {1 1 1}
+
+test margin-second-pole "a second pole at the crossing takes its 45 degrees more, not 90" -body {
+    # k f1 / (f sqrt(2) sqrt(2)) = 1 at 100 kHz
+    set found [meas::loop_margin {*}[loop 1.0 2e5 {1e5 1e5}]]
+    list [expr {abs([dict get $found margin]) < 0.5}] [near [dict get $found crossing] 1e5 0.01]
+} -result {1 1}
+
+test margin-past-180 "a loop that crosses beyond -180 degrees reads a negative margin" -body {
+    set found [meas::loop_margin {*}[loop 1.0 1e6 {1e5 1e5 1e5}]]
+    expr {[dict get $found margin] < -5}
+} -result 1
+
+proc polar {magnitude degrees} {
+    set radians [expr {$degrees * acos(-1) / 180}]
+    return [list [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]]
+}
+
+# |T| falls through 1 twice, near 450 Hz and near 45 kHz, with the given phases on either side
+proc two_crossings {first second} {
+    return [list {100 2000 10000 200000} \
+        [list [polar 4.0 $first] [polar 0.5 $first] [polar 4.0 $first] [polar 0.25 $second]]]
+}
+
+test margin-least-both-orders "the least margin of two crossings wins whether it comes first or last" -body {
+    set early [meas::loop_margin {*}[two_crossings -150 -100]]
+    set late [meas::loop_margin {*}[two_crossings -100 -150]]
+    list [dict get $early crossings] [near [dict get $early margin] 30 0.01] [expr {[dict get $early crossing] < 2000}] \
+        [near [dict get $late margin] 55 0.01] [expr {[dict get $late crossing] > 10000}]
+} -result {2 1 1 1 1}
+
+test margin-below-one "a loop that starts with |T| below 1 fails" -body {
+    meas::loop_margin {*}[loop 1e-3 1.0 {}]
+} -returnCodes error -match glob -result {loop_margin: |T| is*}
+
+test margin-no-crossing "a loop that never falls through 1 fails" -body {
+    meas::loop_margin {*}[loop 1e9 1.0 {}]
+} -returnCodes error -match glob -result {loop_margin: |T| never*}
+
+test margin-garbled "a value that is not a number fails" -body {
+    meas::loop_margin {10 100} {{2.0 0.0} {nan 0.0}}
+} -returnCodes error -match glob -result {loop_margin: nan is not*}
+
+test margin-unmatched "frequencies and values of different lengths fail" -body {
+    meas::loop_margin {10 100 1000} {{2.0 0.0} {0.5 0.0}}
+} -returnCodes error -match glob -result {loop_margin: 3 frequencies*}
+
 # RAW FILES
 
 set cases [file join $here cases]
