@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started. Concrete cases were worked through it by hand against the kit's model files, and only faults that could be shown were kept. The plan was fixed before the cells were designed. A second reading of the plan and the specification later added cases C1 to C4, reading the first cut back against its benches added C5 to C10, the second review of the revised plan gave R13 to R17, and a review of the redesign (tracking bias, averaging replica CMFB) gave D1 to D8. A study of Q at the top of the tuning range on the drawn core gave Q1. Each row names the test or run that covers it. Rows whose part comes later stand in signoff/pending.
+The plan was reviewed before design work started. Concrete cases were worked through it by hand against the kit's model files, and only faults that could be shown were kept. The plan was fixed before the cells were designed. A second reading of the plan and the specification later added cases C1 to C4, reading the first cut back against its benches added C5 to C10, the second review of the revised plan gave R13 to R17, and a review of the redesign (tracking bias, averaging replica CMFB) gave D1 to D8. A study of Q at the top of the tuning range on the drawn core gave Q1, and a margin study of the common-mode loops at the crossings gave S1. Each row names the test or run that covers it. Rows whose part comes later stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ The plan was reviewed before design work started. Concrete cases were worked thr
    * - R17
      - Grounded C1 and C2 would need 120,000 um2 of MIM; with floating capacitors the common-mode pole is only the node's own 1.9 pF.
      - minor
-     - Floating capacitors stay. Each node has four grounded units behind a res_high_po (100 kOhm on v1, 50 kOhm on vout) as a lead, and the v1 CMFB's sinks run at half the diode ratio.
+     - Floating capacitors stay. Each v1 node has eight grounded units (15.2 pF, part of C1) behind 100 kOhm of res_high_po as a lead, each vout node four behind 50 kOhm, and the v1 CMFB's sinks run at half the diode ratio.
      - Row cmfb_pm at every corner (55.7 degrees at ff_cold, stab bench).
    * - D1
      - On the redesign's own figures the offset is 0.137 uA at 1 sigma, 0.41 uA at 3 sigma, with the CMFB node sinks carrying 0.09 uA of it.
@@ -192,3 +192,8 @@ The plan was reviewed before design work started. Concrete cases were worked thr
      - major
      - None yet. The flipped-follower loop crosses at 3 to 4 times the top corner, where the plan asks for 30 times. A faster loop with C2/C1 brought back toward 2 is the fix, and longer series resistors on C2 alone would bring the crossing to an estimated 0.768. Open as q_pole_high and crossing_q_high.
      - qheld and qparts benches through tcl/qstudy.tcl (Crossings, section on Q at vtune = VDD); row q_high.
+   * - S1
+     - At ff, 1.35 V, 70 C with low passives, the v1 common-mode loop had 38.7 degrees at the 6 kHz setting.
+     - major
+     - Part of C1 moved from floating into grounded units on v1, doubling the loop's capacitance.
+     - Rows cmfb_pm_settings and cmfb_pm_ff_hot_lv (cmloops bench).

@@ -59,11 +59,9 @@ C {lab_pin.sym} -100 -160 0 0 {name=l52 lab=c1p}
 N 0 -400 160 -400 {}
 N 160 -400 320 -400 {}
 N 320 -400 480 -400 {}
-N 480 -400 640 -400 {}
 N 0 -160 160 -160 {}
 N 160 -160 320 -160 {}
 N 320 -160 480 -160 {}
-N 480 -160 640 -160 {}
 N 0 -280 160 -280 {}
 N 160 -280 320 -280 {}
 N 320 -280 480 -280 {}
@@ -109,39 +107,34 @@ C {lab_pin.sym} 1080 -260 3 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1160 -260 3 0 {name=l66 lab=vss}
 C {lab_pin.sym} 1240 -260 3 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1320 -260 3 0 {name=l68 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -340 0 0 {name=C1 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -340 0 0 {name=C2 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -340 0 0 {name=C3 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -340 0 0 {name=C4 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -340 0 0 {name=C5 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -340 0 0 {name=C1 model=cap_mim_m3_1 W=23.77 L=23.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -340 0 0 {name=C2 model=cap_mim_m3_1 W=23.77 L=23.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -340 0 0 {name=C3 model=cap_mim_m3_1 W=23.77 L=23.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -340 0 0 {name=C4 model=cap_mim_m3_1 W=23.77 L=23.77 MF=1 spiceprefix=X}
 N 0 -400 0 -370 {}
 N 160 -400 160 -370 {}
 N 320 -400 320 -370 {}
 N 480 -400 480 -370 {}
-N 640 -400 640 -370 {}
 N 0 -310 0 -280 {}
 N 160 -310 160 -280 {}
 N 320 -310 320 -280 {}
 N 480 -310 480 -280 {}
-N 640 -310 640 -280 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -220 0 0 {name=C6 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -220 0 0 {name=C7 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -220 0 0 {name=C8 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -220 0 0 {name=C9 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -220 0 0 {name=C10 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -220 0 0 {name=C6 model=cap_mim_m3_1 W=23.77 L=23.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -220 0 0 {name=C7 model=cap_mim_m3_1 W=23.77 L=23.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -220 0 0 {name=C8 model=cap_mim_m3_1 W=23.77 L=23.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -220 0 0 {name=C9 model=cap_mim_m3_1 W=23.77 L=23.77 MF=1 spiceprefix=X}
 N 0 -280 0 -250 {}
 N 160 -280 160 -250 {}
 N 320 -280 320 -250 {}
 N 480 -280 480 -250 {}
-N 640 -280 640 -250 {}
 N 0 -190 0 -160 {}
 N 160 -190 160 -160 {}
 N 320 -190 320 -160 {}
 N 480 -190 480 -160 {}
-N 640 -190 640 -160 {}
-T {ten units of 25.3 um, sized with C2 for Q = 0.707,
-half with the top plate on each side so both nodes
-see the same plate parasitics} 720 -500 0 0 0.2 0.2 {}
+T {eight units of 23.77 um, sized with C2 and the
+grounded units on v1 for Q = 0.707, half with the
+top plate on each side so both nodes see the same
+plate parasitics} 720 -500 0 0 0.2 0.2 {}
 
 T {C2 FLOATING} -60 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} -400 40 1 0 {name=RC2P1 W=1 L=5.4 model=res_high_po spiceprefix=X mult=1}
@@ -349,7 +342,7 @@ N 500 870 500 900 {}
 N 600 870 600 900 {}
 N 700 870 700 900 {}
 T {100 kOhm in four segments
-of 38.5 um, zero near 210 kHz
+of 38.5 um, zero near 105 kHz
 for the v1 common-mode loop} 120 380 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 800 470 2 1 {name=R2P1 W=0.5 L=19.25 model=res_high_po spiceprefix=X mult=1}
@@ -422,10 +415,12 @@ N 1500 870 1500 900 {}
 T {50 kOhm in four segments
 of 19.25 um, zero near 400 kHz
 for the vout loop} 920 380 0 0 0.2 0.2 {}
-T {four units of 30.67 um on
-every node, 7.6 pF, which
-with the lead resistor sets
-the zero} 1600 800 0 0 0.2 0.2 {}
+T {eight units of 30.67 um on
+each v1 node (15.2 pF) and four
+on each vout node (7.6 pF). The
+v1 units take part of C1, so the
+v1 common-mode loop sees twice
+the capacitance and crosses low} 1600 800 0 0 0.2 0.2 {}
 
 N -200 900 0 900 {}
 N 0 900 100 900 {}
@@ -443,3 +438,46 @@ N 1100 900 1200 900 {}
 N 1200 900 1300 900 {}
 N 1300 900 1400 900 {}
 N 1400 900 1500 900 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=C47 model=cap_mim_m3_1 W=30.67 L=30.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 960 0 0 {name=C48 model=cap_mim_m3_1 W=30.67 L=30.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 960 0 0 {name=C49 model=cap_mim_m3_1 W=30.67 L=30.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 960 0 0 {name=C50 model=cap_mim_m3_1 W=30.67 L=30.67 MF=1 spiceprefix=X}
+N -40 920 0 920 {}
+N 0 920 100 920 {}
+N 100 920 200 920 {}
+N 200 920 300 920 {}
+N 0 920 0 930 {}
+N 0 990 0 1020 {}
+N 100 920 100 930 {}
+N 100 990 100 1020 {}
+N 200 920 200 930 {}
+N 200 990 200 1020 {}
+N 300 920 300 930 {}
+N 300 990 300 1020 {}
+C {lab_pin.sym} -40 920 0 0 {name=l85 lab=gv1p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 960 0 0 {name=C51 model=cap_mim_m3_1 W=30.67 L=30.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 960 0 0 {name=C52 model=cap_mim_m3_1 W=30.67 L=30.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 960 0 0 {name=C53 model=cap_mim_m3_1 W=30.67 L=30.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 960 0 0 {name=C54 model=cap_mim_m3_1 W=30.67 L=30.67 MF=1 spiceprefix=X}
+N 360 920 400 920 {}
+N 400 920 500 920 {}
+N 500 920 600 920 {}
+N 600 920 700 920 {}
+N 400 920 400 930 {}
+N 400 990 400 1020 {}
+N 500 920 500 930 {}
+N 500 990 500 1020 {}
+N 600 920 600 930 {}
+N 600 990 600 1020 {}
+N 700 920 700 930 {}
+N 700 990 700 1020 {}
+C {lab_pin.sym} 360 920 0 0 {name=l86 lab=gv1n}
+N -200 1020 0 1020 {}
+N 0 1020 100 1020 {}
+N 100 1020 200 1020 {}
+N 200 1020 300 1020 {}
+N 300 1020 400 1020 {}
+N 400 1020 500 1020 {}
+N 500 1020 600 1020 {}
+N 600 1020 700 1020 {}
+N -200 900 -200 1020 {}

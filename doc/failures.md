@@ -69,6 +69,10 @@ These were met when the whole-channel benches first took the extraction of the d
 - **A fit that models the start-up transient did not shorten the range bench.** The low end waits 1.2 ms for the biquad to ring down before its 0.8 ms window. We fitted the two tones by least squares together with a decaying oscillation at the fit's own poles, found again from each new fit, which recovers a synthetic biquad exactly from a window that opens 0.05 ms after the tones. On the extracted channel at ss_hot (range bench, run of the tree of commit 6e91edf that kept the whole run) it read 937 Hz from 0.3 to 1.1 ms and 942 Hz from 0.4 to 1.2 ms against 952 Hz from the settled window, and a free pole in place of the fit's gave 948, 949 and 880 Hz for three windows. vgate and both common modes are settled by 0.3 ms there, so the ringing holds more than the biquad's two poles. The low end keeps its 1.2 ms.
 
 
+## Common-mode loops at the crossings
+
+- **v1 common-mode margin of 38.7 degrees at ff, 1.35 V, 70 C.** With the ff corner's low passives the v1 loop had only its four grounded units (7.6 pF per side behind 100 kOhm) and the wiring as capacitance, so it crossed at 39 to 128 kHz over the tuning range. At 70 C the flipped-follower poles of the CMFB halves, on the tracking unit current, are slower, and they took the phase: 43.5, 38.7 and 44.0 degrees at vtune = 0, the 6 kHz setting and vtune = VDD (cmloops bench, drawn core extracted). The stab bench ran only at the tuning ends at the locked corners, and the crossings had run this supply and temperature only with high passives, on the schematic. Longer lead resistors (200 kOhm) gave 45.9 degrees at the 6 kHz setting and 44.8 at vtune = VDD, because the loop then crossed higher. The fix moves part of C1 out of the floating units into grounded ones: C1 is eight floating units of 23.77 um and each v1 node has eight grounded units of 30.67 um, so the differential capacitance per side is unchanged (33.5 pF at tt) while the common mode sees 15.2 pF in place of 7.6 pF and the lead zero falls to about 105 kHz. The v1 loop then crosses at 15 to 85 kHz there with 78.6 degrees or more, and has 88.9 degrees or more at the four locked corners (cmloops bench). The grounded units add a small loss on v1 through their resistor, so Q at vtune = 0 fell from 0.654 to 0.648 at ss_cold (range bench).
+
 ## Model
 
 - **The planted triode fault first joined the output mirrors.** Its eight added segments were drawn where a drain pin fell on the wire of heilo_gm's o2n output, so the chain's ninth segment hung on that output and xschem stopped with exit 10. The segments now sit clear of every other wire, and the netlist holds all sixteen in series from xp to xn. With the fault, the model bench at tt reads the model's corner 47.0% low (0.673 and 12.16 kHz against the transistors' 1.270 and 22.83 kHz), and lvs of the core fails (37 nfet_g5v0d10v5 in the layout against 61 in the schematic).
