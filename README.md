@@ -16,7 +16,7 @@ The triode transconductors need more gate overdrive than the rail gives, so a cl
  [heilo_cmfb] on v1 and vout       [heilo_caps] C1 and C2
 ```
 
-Every cell current of the filter is a multiple of one unit current, which heilo_gbias sets as 80 mV across a replica of the cells' triode (with a floor of about 12 nA and a ceiling near 0.16 uA). The unit therefore follows G, so the 3 kHz setting carries half the bias current of the 6 kHz one, and with it half the mismatch current that the triode's small G refers to the input. Each CMFB is a replica of the cells' input side: copies follow each node and vcm, a 1.2 MOhm res_high_po averager takes the mean of the two node copies without rectifying the full swing, and one triode on vgate senses that mean against the vcm copy. The floating integrator capacitors sit behind small series resistors whose zero cancels the cells' excess phase at the top of the tuning range.
+Every cell current of the filter is a multiple of one unit current, which heilo_gbias sets as 80 mV across a replica of the cells' triode (with a floor of about 12 nA and a ceiling near 0.16 uA). The unit therefore follows G, so the 3 kHz setting carries half the bias current of the 6 kHz one, and with it half the mismatch current that the triode's small G refers to the input. Each CMFB is a replica of the cells' input side: copies follow each node and vcm, a 1.2 MOhm res_high_po averager takes the mean of the two node copies without rectifying the full swing, and one triode on vgate senses that mean against the vcm copy. The floating integrator capacitors sit behind small series resistors whose zero cancels the cells' excess phase at the top of the tuning range. Part of C1 sits in grounded units on v1 behind 100 kOhm, which give the v1 common-mode loop twice the capacitance that the floating capacitors alone would leave it, and a lead zero near 105 kHz.
 
 | Pin | Use |
 |---|---|
@@ -30,42 +30,44 @@ Every cell current of the filter is a multiple of one unit current, which heilo_
 
 ## Results
 
-These figures are from the CI run (`bash .ci/run` on a clean clone) of commit e0346e5, which took 52 minutes on 8 cores and 337 CPU-minutes (user and system time of make test, as CI prints it). Every whole-channel row takes the drawn core's extraction (Magic, wiring capacitance) with the other blocks' schematics and estimated wire loads between them. Noise is a .noise estimate on the held circuit, and the mismatch rows of the offset bench run on the held circuit at tt with the clock stopped, so the doubler's ripple and its own mismatch are left out of them. signoff/heilo.toml ended in SIGNOFF OPEN, every failed row being on the pending list, and signoff/core.toml in SIGNOFF PASS. The table is printed by `tclsh tcl/results.tcl build/signoff/heilo/report.json` from that run.
+These figures are from the CI run (`bash .ci/run` on a clean clone) of commit 7ec7935, which took 153 minutes on 8 cores and 797 CPU-minutes (user and system time of make test, as CI prints it); a crossing run of the range bench and three qheld runs shared the machine during its first hour. Every whole-channel row takes the drawn core's extraction (Magic, wiring capacitance) with the other blocks' schematics and estimated wire loads between them. Noise is a .noise estimate on the held circuit, and the mismatch rows of the offset bench run on the held circuit at tt with the clock stopped, so the doubler's ripple and its own mismatch are left out of them. The common-mode loop rows of the cmloops bench run on the held circuit too, at vtune = 0, the 6 kHz setting and vtune = VDD, and cmfb_pm_ff_hot_lv at ff with its low passives, 1.35 V and 70 C. signoff/heilo.toml ended in SIGNOFF OPEN, every failed row being on the pending list, and signoff/core.toml in SIGNOFF PASS. The table is printed by `tclsh tcl/results.tcl build/signoff/heilo/report.json` from that run.
 
 | Row | Worst figure, limit and corner | Status |
 |---|---|---|
-| fc_low | 1.73172 kHz (at most 3) at ff_cold; 4 values from 0.87862 to 1.7317 | met |
-| fc_high | 14.9429 kHz (at least 6) at ss_hot; 4 values from 14.943 to 32.801 | met |
-| q_low | 0.653982 (at least 0.6363, at most 0.7777) at ss_cold; 4 values from 0.65398 to 0.67101 | met |
-| q_high | 0.769955 (at least 0.6363, at most 0.7777) at ff_cold; 4 values from 0.72705 to 0.76995 | met |
-| thd | -56.4148 dB (at most -36) at ss_cold; 4 values from -60.598 to -56.415 | met |
-| spur | -119.47 dBc (at most -60) at tt; 4 values from -125.77 to -119.47 | met |
-| noise | 105.619 uV (at most 200) at ff_cold; 4 values from 91.554 to 105.62 | met |
-| offset | -0.3236534 uA (at least -0.4, at most 0.4) at tt, 3sigma of 30 samples; 2 values from -0.32365 to 0.26425 | met |
-| settle | 102.978 us (at most 300) at ff_cold; 8 values from 85.178 to 102.98 | met |
+| fc_low | 1.70946 kHz (at most 3) at ff_cold; 4 values from 0.87136 to 1.7095 | met |
+| fc_high | 14.7324 kHz (at least 6) at ss_hot; 4 values from 14.732 to 32.678 | met |
+| q_low | 0.648383 (at least 0.6363, at most 0.7777) at ss_cold; 4 values from 0.64838 to 0.66596 | met |
+| q_high | 0.767284 (at least 0.6363, at most 0.7777) at ff_cold; 4 values from 0.71929 to 0.76728 | met |
+| thd | -56.4679 dB (at most -36) at ss_cold; 4 values from -60.97 to -56.468 | met |
+| spur | -119.217 dBc (at most -60) at tt; 4 values from -124.49 to -119.22 | met |
+| noise | 105.347 uV (at most 200) at ff_cold; 4 values from 91.223 to 105.35 | met |
+| offset | -0.3221955 uA (at least -0.4, at most 0.4) at tt, 3sigma of 30 samples; 2 values from -0.3222 to 0.26325 | met |
+| settle | 103.245 us (at most 300) at ff_cold; 8 values from 85.568 to 103.25 | met |
 | iq | 43.89118 uA (at most 60) at tt | met |
-| rt_typ | 79.29537 kOhm (at least 76, at most 84) at tt; 2 values from 79.295 to 79.38 | met |
-| rt_corners | 68.07777 kOhm (at least 60, at most 100) at ff_cold; 8 values from 68.078 to 90.755 | met |
+| rt_typ | 79.29539 kOhm (at least 76, at most 84) at tt; 2 values from 79.295 to 79.379 | met |
+| rt_corners | 68.07777 kOhm (at least 60, at most 100) at ff_cold; 8 values from 68.078 to 90.773 | met |
 | tia_pm | 74.4493 deg (at least 60) at ff_cold; 32 values from 74.449 to 113.01 | met |
 | servo_pm | 63.4088 deg (at least 45) at ff_cold; 16 values from 63.409 to 70.495 | met |
-| cmfb_pm | 53.6439 deg (at least 45) at ff_cold; 16 values from 53.644 to 103.18 | met |
+| cmfb_pm | 83.22201 deg (at least 45) at ff_cold; 16 values from 83.222 to 106.15 | met |
 | startup | 10 us (at most 20) at ff_cold; 8 values from 2.5182 to 10 | met |
-| model_fc | there is no [[bench]] named model yet | missed (pending) |
+| model_fc | 0.922954 % (at most 5) at ss_cold; 4 values from 0.36694 to 0.92295 | met |
 | gm_x_typ | 386.561 mV (at least 380, at most 420) at tt | met |
 | gm_sink_margin | 89.55718 mV (at least 0) at ss_cold; 4 values from 89.557 to 301.29 | met |
 | node_g_v1 | 1.470901 nS (at most 12) at ff_cold; 4 values from 1.0956 to 1.4709 | met |
 | node_g_vout | 0.3891303 nS (at most 40) at ff_cold; 4 values from 0.29007 to 0.38913 | met |
-| cm_match | 2.20209 mV (at most 10) at ss_cold; 8 values from 0.22199 to 2.2021 | met |
-| setting_6k | 6.04062 kHz (at least 5.94, at most 6.06) at ss_cold; 4 values from 5.9971 to 6.0406 | met |
-| rt_mm_3k | 70.9006 kOhm (at least 76, at most 84) at tt sample 29; 30 values from 70.901 to 85.161, 6 outside | missed (pending) |
-| rt_mm_6k | 75.271 kOhm (at least 76, at most 84) at tt sample 29; 30 values from 75.271 to 82.749, 1 outside | missed (pending) |
-| cm_match_mm | 19.3567 mV (at most 10) at tt sample 4; 60 values from 0.13251 to 19.357, 14 outside | missed (pending) |
-| thd_mm | -52.0639 dB (at most -36) at tt sample 1; 10 values from -59.806 to -52.064 | met |
-| spur_mm | -102.598 dBc (at most -60) at tt sample 1; 10 values from -110.98 to -102.6 | met |
+| cm_match | 2.20153 mV (at most 10) at ss_cold; 8 values from 0.22295 to 2.2015 | met |
+| setting_6k | 6.04315 kHz (at least 5.94, at most 6.06) at tt; 4 values from 5.9967 to 6.0431 | met |
+| cmfb_pm_settings | 83.2232 deg (at least 45) at ff_cold; 24 values from 83.223 to 109.08 | met |
+| cmfb_pm_ff_hot_lv | 78.5964 deg (at least 45) at ff_cold temp=70 vdd=1.35; 6 values from 78.596 to 92.404 | met |
+| rt_mm_3k | 70.9993 kOhm (at least 76, at most 84) at tt sample 29; 30 values from 70.999 to 85.111, 6 outside | missed (pending) |
+| rt_mm_6k | 75.291 kOhm (at least 76, at most 84) at tt sample 29; 30 values from 75.291 to 82.738, 1 outside | missed (pending) |
+| cm_match_mm | 19.3757 mV (at most 10) at tt sample 4; 60 values from 0.13967 to 19.376, 14 outside | missed (pending) |
+| thd_mm | -52.1046 dB (at most -36) at tt sample 1; 10 values from -59.829 to -52.105 | met |
+| spur_mm | -102.388 dBc (at most -60) at tt sample 1; 10 values from -110.58 to -102.39 | met |
 
-The triode overdrive vgate - Vx - Vth at the held settings is 189 to 236 mV at 3 kHz and 407 to 453 mV at 6 kHz over the 30 samples at tt (offset bench in the same CI run, figures overdrive_3k_mv and overdrive_6k_mv).
+The triode overdrive vgate - Vx - Vth at the held settings is 191 to 243 mV at 3 kHz and 406 to 459 mV at 6 kHz over the 30 samples at tt (offset bench in the same CI run, figures overdrive_3k_mv and overdrive_6k_mv).
 
-The rows that are unmet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints. The crossings outside the locked corners are in doc/crossings.md, where Q at vtune = VDD reaches 0.814 at ff, 1.35 V, 70 C with high passives, and the step study of the clocked benches is in doc/convergence.md.
+The rows that are unmet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints. The crossings outside the locked corners are in doc/crossings.md, where Q at vtune = VDD reached 0.814 at ff, 1.35 V, 70 C with high passives (0.802 on commit 7ec7935, range bench through make crossings), and the step study of the clocked benches is in doc/convergence.md.
 
 ## Model
 
@@ -75,12 +77,12 @@ The model bench (benches/model.tcl, row model_fc) takes every parameter fresh at
 
 | Corner | Model corner, vtune = 0 / VDD (kHz) | Transistors (kHz) | Error, worst end |
 |---|---|---|---|
-| tt | 1.2755 / 22.743 | 1.2702 / 22.828 | 0.42% |
-| ss_cold | 0.8891 / 20.649 | 0.8798 / 20.717 | 1.06% |
-| ss_hot | 0.9602 / 14.892 | 0.9526 / 14.944 | 0.80% |
-| ff_cold | 1.7204 / 32.661 | 1.7154 / 32.783 | 0.37% |
+| tt | 1.2675 / 22.595 | 1.2625 / 22.676 | 0.40% |
+| ss_cold | 0.8794 / 20.456 | 0.8714 / 20.520 | 0.92% |
+| ss_hot | 0.9501 / 14.688 | 0.9431 / 14.732 | 0.74% |
+| ff_cold | 1.7142 / 32.559 | 1.7095 / 32.679 | 0.37% |
 
-These are from the model bench in the CI run of commit 4875493. With the planted fault, `signoff sim signoff/heilo.toml model --corner tt` on a copy of commit 1499cbe with the patch of commit fada700 applied reads the model's corner at 0.673 and 12.16 kHz against the transistors' 1.270 and 22.83 kHz, 47.0% low. `make records` runs the model alone at every corner for the whole tuning curve and the linearity at 1 kHz, and checks three of their points on the transistors at tt (doc/records.md).
+These are from the model bench in the CI run of commit 7ec7935. In the same run's faults check, the planted fault triode_segments reads the model's corner at tt at 0.665 and 11.99 kHz, 47.3% from the transistors, and model_fc fails at every corner. `make records` runs the model alone at every corner for the whole tuning curve and the linearity at 1 kHz, and checks three of their points on the transistors at tt (doc/records.md).
 
 ## Layout
 

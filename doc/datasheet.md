@@ -69,7 +69,7 @@ Every figure in this datasheet is taken under these conditions, which are also t
 
 At DC, v(outp) - v(outn) = 80 kOhm x (Ipd - Iset), and above DC the difference is filtered by a second-order low-pass designed for Q = 0.707. The full scale of 200 mV peak differential therefore corresponds to an error current of 2.5 uA. The input pins sit at the TIA reference, which the servo holds at vcm - 40 kOhm x (Ipd + Iset)/2, so the photodiode's reverse bias falls as the two currents grow.
 
-The outputs sit at the filter's common mode, which follows the supply. It was 0.86 to 1.12 V over the four corners at both tuning ends in the range bench of the CI run (`bash .ci/run`, which runs `signoff run signoff/heilo.toml`) of commit e0346e5, on the extracted core.
+The outputs sit at the filter's common mode, which follows the supply. It was 0.86 to 1.13 V over the four corners at both tuning ends in the range bench of the CI run (`bash .ci/run`, which runs `signoff run signoff/heilo.toml`) of commit 7ec7935, on the extracted core.
 
 ### Tuning
 
@@ -77,12 +77,12 @@ vtune sets the corner through the doubler, and the corner rises with vtune. The 
 
 | Corner | Corner at vtune = 0 (kHz) | Q | Corner at vtune = VDD (kHz) | Q | vtune of the 6 kHz setting (V) |
 |---|---|---|---|---|---|
-| tt | 1.27 | 0.666 | 22.8 | 0.747 | 0.259 |
-| ss_cold | 0.879 | 0.654 | 20.7 | 0.727 | 0.301 |
-| ss_hot | 0.952 | 0.671 | 14.9 | 0.738 | 0.417 |
-| ff_cold | 1.73 | 0.668 | 32.8 | 0.770 | 0.165 |
+| tt | 1.26 | 0.663 | 22.7 | 0.741 | 0.270 |
+| ss_cold | 0.871 | 0.648 | 20.5 | 0.719 | 0.309 |
+| ss_hot | 0.943 | 0.665 | 14.7 | 0.726 | 0.433 |
+| ff_cold | 1.71 | 0.666 | 32.7 | 0.767 | 0.170 |
 
-The corners and Q come from the range bench and the 6 kHz setting from the thd bench's clocked search, both in the CI run of commit e0346e5 at the four corners, on the extracted core. The 3 to 6 kHz span therefore lies in the lowest 0.45 V of vtune. At tt the 3 kHz setting is vgate = 1.574 V on the held circuit (vtune about 0.07 V), from the offset bench of the same run.
+The corners and Q come from the range bench and the 6 kHz setting from the thd bench's clocked search, both in the CI run of commit 7ec7935 at the four corners, on the extracted core. The 3 to 6 kHz span therefore lies in the lowest 0.45 V of vtune. At tt the 3 kHz setting is vgate = 1.574 V on the held circuit (vtune about 0.07 V), from the offset bench of the same run.
 
 ### Enable
 
@@ -100,7 +100,7 @@ This section is filled from the report of the sign-off run by:
 tclsh tcl/results.tcl --datasheet build/signoff/heilo/report.json
 ```
 
-It is not filled yet, because the run of `signoff run signoff/heilo.toml` that will stand for this datasheet has not been made. The table will give every row of the specification and the project's own rows, with the worst figure, its limit and corner, its status, and the netlist it was measured on. The netlist is taken from the cells that signoff gave each bench. It reads "model" for the rows of the Verilog-A model, "schematic" where every block was simulated from its schematic, and "heilo_core extracted, other blocks schematic" where the drawn core's extraction was simulated with the other blocks' schematics. The latest whole run is the CI run of commit e0346e5, whose table is in the README's Results section.
+It is not filled yet, because the run of `signoff run signoff/heilo.toml` that will stand for this datasheet has not been made. The table will give every row of the specification and the project's own rows, with the worst figure, its limit and corner, its status, and the netlist it was measured on. The netlist is taken from the cells that signoff gave each bench. It reads "model" for the rows of the Verilog-A model, "schematic" where every block was simulated from its schematic, and "heilo_core extracted, other blocks schematic" where the drawn core's extraction was simulated with the other blocks' schematics. The latest whole run is the CI run of commit 7ec7935, whose table is in the README's Results section.
 
 ## Curves
 
@@ -145,7 +145,7 @@ The drawn core (clock generator, doubler, tracking bias and the three transcondu
 ## Open items
 
 The items below stand in signoff/pending with their figures and reasons.
-- Under mismatch at tt, the held DC transresistance at the 3 kHz and 6 kHz settings leaves the 76 to 84 kOhm window in 6 and 1 of 30 samples, and the common modes of v1 and vout differ by up to 19.4 mV against 10 mV (rows rt_mm_3k, rt_mm_6k and cm_match_mm, offset bench in the CI run of commit e0346e5).
-- Q at vtune = VDD reaches 0.814 at the crossing of ff devices, 1.35 V, 70 C and high passives, which the locked corners leave out (`make crossings` on commit aabf57f).
+- Under mismatch at tt, the held DC transresistance at the 3 kHz and 6 kHz settings leaves the 76 to 84 kOhm window in 6 and 1 of 30 samples, and the common modes of v1 and vout differ by up to 19.4 mV against 10 mV (rows rt_mm_3k, rt_mm_6k and cm_match_mm, offset bench in the CI run of commit 7ec7935).
+- Q at vtune = VDD reaches 0.802 at the crossing of ff devices, 1.35 V, 70 C and high passives, which the locked corners leave out (range bench through `make crossings` on commit 7ec7935).
 - The Verilog-A model's corner between the tuning ends and its cubic term are less accurate than at the ends, as given under the model's curves.
-- The pole-pair Q of the filter at vtune = VDD is 0.853 at ff_cold in the held channel, where the range bench's fit reads 0.770.
+- The pole-pair Q of the filter at vtune = VDD is 0.818 at ff_cold in the held channel (qheld bench through tcl/qstudy.tcl on commit 7ec7935), where the range bench's fit reads 0.767.
