@@ -73,16 +73,16 @@ The outputs sit at the filter's common mode, which follows the supply. It was 0.
 
 ### Tuning
 
-vtune sets the corner through the doubler, and the corner rises with vtune. The doubler loses only a few millivolts, so vgate is VDD + vtune to within 9 mV (doubler bench at the four corners in the same CI run). The corner at a given vtune spreads widely over process and temperature, so the system must set vtune for the corner it wants. The master-slave loop that will lock the corner to the chip's reference clock is later work and is not part of this channel.
+vtune sets the corner through the doubler, and the corner rises with vtune. vgate settles somewhat below VDD + vtune. In the clocked run of the drawn core's extraction that the model bench makes for its parameters (clock through 200 Ohm with 5 ns edges, vtune through 10 kOhm, both CMFB cells, the capacitors and 1 pF on each output), it settled 17.0 to 29.2 mV below VDD + vtune at both tuning ends over the four corners, 23.3 mV below at tt with vtune = 0 and 29.2 mV at ff_cold, in the CI run of commit 7ec7935. The doubler bench, which simulates the schematics of the clock generator and the doubler, loses 4.7 to 8.3 mV in the same run, so the drawn core loses several times more. The corner at a given vtune spreads widely over process and temperature, so the system must set vtune for the corner it wants. The master-slave loop that will lock the corner to the chip's reference clock is later work and is not part of this channel.
 
-| Corner | Corner at vtune = 0 (kHz) | Q | Corner at vtune = VDD (kHz) | Q | vtune of the 6 kHz setting (V) |
-|---|---|---|---|---|---|
-| tt | 1.26 | 0.663 | 22.7 | 0.741 | 0.270 |
-| ss_cold | 0.871 | 0.648 | 20.5 | 0.719 | 0.309 |
-| ss_hot | 0.943 | 0.665 | 14.7 | 0.726 | 0.433 |
-| ff_cold | 1.71 | 0.666 | 32.7 | 0.767 | 0.170 |
+| Corner | Corner at vtune = 0 (kHz) | Q | Corner at vtune = VDD (kHz) | Q | Pole pair at vtune = VDD (kHz) | Its Q | vtune of the 6 kHz setting (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.26 | 0.663 | 22.7 | 0.741 | 25.8 | 0.733 | 0.270 |
+| ss_cold | 0.871 | 0.648 | 20.5 | 0.719 | 22.8 | 0.700 | 0.309 |
+| ss_hot | 0.943 | 0.665 | 14.7 | 0.726 | 16.1 | 0.689 | 0.433 |
+| ff_cold | 1.71 | 0.666 | 32.7 | 0.767 | 38.6 | 0.818 | 0.170 |
 
-The corners and Q come from the range bench and the 6 kHz setting from the thd bench's clocked search, both in the CI run of commit 7ec7935 at the four corners, on the extracted core. The 3 to 6 kHz span therefore lies in the lowest 0.45 V of vtune. At tt the 3 kHz setting is vgate = 1.574 V on the held circuit (vtune about 0.07 V), from the offset bench of the same run.
+The corners and Q come from the range bench and the 6 kHz setting from the thd bench's clocked search, both in the CI run of commit 7ec7935 at the four corners, on the extracted core. The range bench fits a second-order low-pass to (outp - outn)/(vtp - vtn) at two tones of one clocked transient, 1.25 and 2.5 kHz at vtune = 0 and 4 and 12 kHz at vtune = VDD, and gives the fit's -3 dB frequency and Q. At vtune = VDD those tones lie far below a corner of 15 to 33 kHz, and the response there is not exactly second order, so the fit reads the corner below the response's own -3 dB point. The pole pair beside it is fitted to the held channel's whole .ac response at vgate = 2 VDD (qheld bench through tcl/qstudy.tcl on commit 7ec7935, outside CI), and lies 9 to 18% above the fit's corner. Row fc_high holds on either reading. The 3 to 6 kHz span lies in the lowest 0.45 V of vtune. At tt the 3 kHz setting is vgate = 1.561 to 1.615 V on the held circuit over the offset bench's 30 mismatch samples in the same run (1.585 V on average), which with the drawn core's loss of about 23 mV is vtune of about 0.11 V on average.
 
 ### Enable
 
@@ -122,7 +122,7 @@ outp, outn and their difference at the 6 kHz setting, with 2.5 uA on both inputs
 
 ![vgate start-up](heilo_vgate.png)
 
-vgate at vtune = 0 and at vtune = VDD after en rises at 10 us, with the doubler loaded by the triode gates of the three transconductors, the tracking bias and both CMFB cells. The run is `signoff sim signoff/heilo.toml pump --corner tt` on commit d7b4d20, on the schematics of the clock generator and the doubler. There vgate settles to within 1% of its final 1.493 V in 29.3 us after en rises and of its final 2.994 V in 37.3 us, with 0.38 mV peak to peak of ripple.
+vgate at vtune = 0 and at vtune = VDD after en rises at 10 us, with the doubler loaded by the triode gates of the three transconductors, the tracking bias and both CMFB cells, whose bias is already on when en rises. The run is `signoff sim signoff/heilo.toml pump --corner tt` on commit d7b4d20, on the schematics of the clock generator and the doubler, so the levels, ripple and settling times below are the schematic doubler's, and the drawn core settles lower (see Tuning). There vgate settles to within 1% of its final 1.493 V in 29.3 us after en rises and of its final 2.994 V in 37.3 us, with 0.38 mV peak to peak of ripple.
 
 ### Tuning curve of the model
 
