@@ -24,8 +24,15 @@ bench::guard model {
     set modelled [model::cpu_seconds]
 
     # TRANSISTORS AT BOTH ENDS
-    bench::open_deck model {.option klu}
-    set ends [bench::tuning_ends]
+    # Clock held, vgate at the clocked core run's level and an .ac at the range bench's tones,
+    # as for the model. The clocked two-tone runs cost six times the rest of the bench, and a
+    # held two-tone run reads their corner within 0.03% (doc/cpu.md).
+    bench::open_held model_held
+    set ends {}
+    dict for {end run} [bench::end_runs] {
+        set vgate [dict get $values [expr {$end eq "low" ? "vgate_low" : "vgate_high"}]]
+        dict set ends $end [bench::held_fit $vgate [lindex $run 1]]
+    }
     session::stop
     set finished [model::cpu_seconds]
 }
@@ -57,4 +64,4 @@ dict for {name value} $values {
     bench::note [format "%s = %.6g from %s" $name $value [dict get $parameters sources $name]]
 }
 bench::note "vgate, the common modes of v1 and vout and the excess phase come from the drawn core's extraction, every other parameter from the leaf cells' schematics; the transistor ends simulate the channel with the drawn core's extraction"
-bench::note "the model is fitted by an .ac at the tones of the range bench, the transistors by their two-tone transient"
+bench::note "the model and the transistors are both fitted by an .ac at the tones of the range bench, the transistors with the clock held and vgate at the clocked core run's level"

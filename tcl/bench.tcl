@@ -187,14 +187,13 @@ proc bench::two_tone {vtune tones amplitude settle window} {
 # TUNING ENDS
 
 # vtune, tones, settling time and window of the two-tone run at each tuning end. The model
-# bench fits its model at the same tones.
+# bench fits its model and the held transistors at the same tones.
 proc bench::end_runs {} {
     variable vdd
     return [dict create low [list 0.0 {1250 2500} 1.2e-3 0.8e-3] high [list $vdd {4000 12000} 0.3e-3 0.25e-3]]
 }
 
 # Corner and Q at vtune = 0 and vtune = VDD, doubler running, on the deck that is open.
-# The range bench and the model bench both take the transistors' ends from here.
 proc bench::tuning_ends {} {
     set ends {}
     dict for {end run} [end_runs] {
@@ -362,10 +361,11 @@ proc bench::overdrive {vgate} {
     return [expr {$vgate - $xv - $vth}]
 }
 
-proc bench::held_fit {vgate} {
+proc bench::held_fit {vgate {tones {2000 5000}}} {
+    lassign $tones f1 f2
     session::send "alter vhold dc=$vgate"
     # ac lin 2 gives a single point in ngspice, so take the ends of four
-    session::send "ac lin 4 2000 5000"
+    session::send "ac lin 4 $f1 $f2"
     set plot [write {v(outp) v(outn) v(xdut.vtp) v(xdut.vtn)}]
     set h {}
     set z {}
@@ -376,10 +376,10 @@ proc bench::held_fit {vgate} {
         lappend h [meas::ratio $out $in]
         lappend z [meas::magnitude $out]
     }
-    set fit [meas::fit_biquad 2000 [lindex $h 0] 5000 [lindex $h end]]
+    set fit [meas::fit_biquad $f1 [lindex $h 0] $f2 [lindex $h end]]
     dict set fit vgate $vgate
     # ipd carries 1 A of AC, so the output is the transimpedance
-    dict set fit tones {2000 5000}
+    dict set fit tones $tones
     dict set fit z [list [lindex $z 0] [lindex $z end]]
     return $fit
 }
