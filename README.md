@@ -73,7 +73,7 @@ The rows that are unmet, and the parts not built yet, are listed with their reas
 
 model/heilo.va is a Verilog-A model of the whole channel between the pins of heilo, for system simulation in place of the transistors. OpenVAF compiles it and ngspice loads it through OSDI (`pre_osdi heilo.osdi`, instance names starting with N). It holds the transresistance front with its TIA pole, the biquad as its state equations, the cells' current law with its cubic term, each cell's excess phase as a lag of its input, the floating capacitors behind their series resistors, the node conductances and the nodes' common modes, vgate from a straight law in vtune with the doubler's ripple as a sine at the clock, the cells' white and flicker noise referred to their inputs, and enable as a smooth switch of the currents, the doubler and the parked nodes. It uses no event or delay function.
 
-The model bench (benches/model.tcl, row model_fc) takes every parameter fresh at the corner that signoff sets, from short runs of the blocks: G of heilo_gm against vgate and its cubic term from a DC sweep, the node conductances and excess phase from .ac runs, the cells' noise from .noise, C and series R from an .ac of heilo_caps, R_F and the TIA pole from heilo_front, and vgate, its ripple and the nodes' common modes from a clocked run of the drawn core with both CMFB cells and the capacitors. It then fits the model's corner at both tuning ends at the range bench's tones, runs the range bench's own two-tone transients of the transistors, and prints the larger error. The parameter runs take about 4 minutes of CPU and the model a second. The planted fault triode_segments draws the triode of heilo_gm in sixteen segments in place of eight, which the model follows while the whole-channel benches simulate the drawn core, so it must fail model_fc.
+The model bench (benches/model.tcl, row model_fc) takes every parameter fresh at the corner that signoff sets, from short runs of the blocks: G of heilo_gm against vgate and its cubic term from a DC sweep, the node conductances and excess phase from .ac runs, the cells' noise from .noise, C and series R from an .ac of heilo_caps, R_F and the TIA pole from heilo_front, and vgate, its ripple and the nodes' common modes from a clocked run of the drawn core with both CMFB cells and the capacitors. It then fits the model's corner at both tuning ends at the range bench's tones, fits the whole channel on transistors at the same tones with its clock held and vgate at the core run's level, and prints the larger error. The clock leaves the corner unchanged there: a held two-tone transient reads the range bench's clocked corner within 0.03% (doc/cpu.md). The parameter runs take about 4 minutes of CPU, the held transistors half a minute and the model a second. The planted fault triode_segments draws the triode of heilo_gm in sixteen segments in place of eight, which the model follows while the whole-channel benches simulate the drawn core, so it must fail model_fc.
 
 | Corner | Model corner, vtune = 0 / VDD (kHz) | Transistors (kHz) | Error, worst end |
 |---|---|---|---|
@@ -82,7 +82,7 @@ The model bench (benches/model.tcl, row model_fc) takes every parameter fresh at
 | ss_hot | 0.9501 / 14.688 | 0.9431 / 14.732 | 0.74% |
 | ff_cold | 1.7142 / 32.559 | 1.7095 / 32.679 | 0.37% |
 
-These are from the model bench in the CI run of commit 7ec7935. In the same run's faults check, the planted fault triode_segments reads the model's corner at tt at 0.665 and 11.99 kHz, 47.3% from the transistors, and model_fc fails at every corner. `make records` runs the model alone at every corner for the whole tuning curve and the linearity at 1 kHz, and checks three of their points on the transistors at tt (doc/records.md).
+These are from the model bench in the CI run of commit 7ec7935, which still compared the model with the range bench's clocked two-tone runs. With the held transistors, `signoff sim` of the model bench on commit d06cb3c gives 0.37, 0.48, 0.30 and 0.39% at tt, ss_cold, ss_hot and ff_cold (doc/cpu.md). In the faults check of that CI run, the planted fault triode_segments reads the model's corner at tt at 0.665 and 11.99 kHz, 47.3% from the transistors, and model_fc fails at every corner. `make records` runs the model alone at every corner for the whole tuning curve and the linearity at 1 kHz, and checks three of their points on the transistors at tt (doc/records.md).
 
 ## Layout
 

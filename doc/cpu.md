@@ -7,7 +7,7 @@ The clocked benches simulate the whole channel with the doubler running, and the
 - **6 kHz setting.** The thd bench starts from the held circuit's AC search (clock stopped, vgate through its probe pin), takes vtune = vgate - VDD and runs one clocked two-tone check. A second check run is made only where the first misses the 6 kHz target by more than 1% (at ff_cold it did, by 2%, and at the other corners it did not). The search used to start from the tuning law and took three clocked runs.
 - **Tone run.** The thd bench settles for 0.3 ms and takes its DFT over 0.5 ms, which still holds whole periods of every harmonic and of every line at k x 500 kHz +- n x 2 kHz. It used to take 2 ms.
 - **Settling.** The settle bench takes vtune from the held setting with no clocked check, and enables for 0.5 ms twice instead of 1.2 ms. The thd bench's check run measures how far the held setting lands from 6 kHz clocked (within 0.7% at tt, ss_cold and ss_hot, and 2.1% low at ff_cold), and the settling time moves by about as much.
-- **Range.** The high end uses tones of 8 and 16 kHz over 0.25 ms. The low end keeps its 0.5 ms to settle and 1 ms window, because its corner falls to 1.4 kHz at ss_cold and a shorter run read Q 7% low there.
+- **Range.** The high end takes tones of 4 and 12 kHz after 0.3 ms, over 0.25 ms. The low end takes 1.25 and 2.5 kHz after 1.2 ms, over 0.8 ms, because its corner falls below 0.9 kHz at ss_cold and the onset of the tones rings for about 1 ms there.
 - **Step.** The tone runs take a largest step of 20 ns (doc/convergence.md), and the two-tone fits and the settling run 50 ns (below). A tone run at 50 ns puts about 3.8 mV of false ripple on vgate at ss_cold and reads the spur 25 dB high, but the fits and the settling time do not see it.
 
 ## Step of the tone runs
@@ -73,3 +73,27 @@ The two-tone fits (range, the setting searches, the model bench's transistor end
 The 20 ns figures are those of the range bench in the CI run of commit e0346e5, and for settling a run of `signoff sim signoff/heilo.toml settle --corner tt` on commit d7b4d20. The 50 ns figures are from `signoff sim signoff/heilo.toml range` at tt and ss_cold and settle at tt on the tree of commit 076814e, with the drawn core's extraction. The range bench then took 1017 s of CPU at tt and 959 s at ss_cold with three other runs on the machine, and the settle bench 447 s against 570 s at 20 ns.
 
 A fit that models the start-up transient was tried as a way to shorten the range bench's low end, and it did not serve (doc/failures.md).
+
+## Transistor ends of the model bench
+
+The model bench used to run the range bench's clocked two-tone runs of the transistors at both tuning ends, about 1400 s of CPU a corner against some 200 s for its parameter runs. The faults check runs that bench again at every corner under the planted fault triode_segments, two runs at a time, so it alone took close to an hour, and the CI run of commit dac644b was stopped at 120 minutes in that check, after 4221 s of the specification check.
+
+The bench now holds the clock, sets vgate to the level of its own clocked core run (which carries every load of vgate), and fits the transistors by an .ac at the range bench's tones, as it fits the model. The transistor part then takes about 30 s a corner. The clock itself leaves the corner unchanged. A two-tone transient of the held channel, with the range bench's tones, settling and window and vgate at the core run's level, read the same corner and Q as the range bench's clocked run:
+
+| Corner | Held two-tone transient (Hz, Q) | Clocked range bench (Hz, Q) | Held .ac (Hz, Q) |
+|---|---|---|---|
+| tt | 1262.56, 0.6626 | 1262.5, 0.6627 | 1269.67, 0.6670 |
+| ss_cold | 871.06, 0.6480 | 871.36, 0.6484 | 883.59, 0.6554 |
+
+The .ac reads the low end 0.3 to 1.4% above the transient fits, because the tones' onset still rings in the range bench's window. At vtune = VDD the held .ac and the clocked range bench agree within 0.02% at the four corners. The clocked figures are from the range bench in the CI run of commit dac644b. The held figures are from `signoff sim signoff/heilo.toml model` at each corner on commit d06cb3c, and the held transient from bench::two_tone called by hand on that bench's held deck at tt and ss_cold, with the same tree. Those model runs gave model_fc as below, where the clocked reference of the CI run of commit dac644b gave 0.40, 0.92, 0.74 and 0.37%.
+
+| Corner | Model, vtune = 0 / VDD (kHz) | Held transistors (kHz) | Error, worst end | CPU of the transistor part (s) |
+|---|---|---|---|---|
+| tt | 1.2675 / 22.595 | 1.2697 / 22.679 | 0.37% | 36 |
+| ss_cold | 0.8794 / 20.456 | 0.8836 / 20.523 | 0.48% | 32 |
+| ss_hot | 0.9501 / 14.688 | 0.9524 / 14.732 | 0.30% | 26 |
+| ff_cold | 1.7142 / 32.559 | 1.7152 / 32.686 | 0.39% | 27 |
+
+With the planted fault on a patched copy of the same tree, the bench at tt reads model_fc as 47.6%.
+
+A looser time-step control of ngspice (trtol = 20 in place of 7) was tried on the clocked runs and left out. It cut their CPU by about a third, but raised vgate by 1.0 mV at vtune = 0 and 0.8 mV at vtune = VDD against runs at 7 and at a 10 ns step (ngspice run by hand on the range bench's clocked deck at tt with each end's tones, 0.5 ms, tree of commit d06cb3c), which moves the corner at vtune = 0 by about half a percent.
