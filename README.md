@@ -30,7 +30,7 @@ Every cell current of the filter is a multiple of one unit current, which heilo_
 
 ## Results
 
-These figures are from the CI run (`bash .ci/run` on a clean clone) of commit 7ec7935, which took 153 minutes on 8 cores and 797 CPU-minutes (user and system time of make test, as CI prints it); a crossing run of the range bench and three qheld runs shared the machine during its first hour. Every whole-channel row takes the drawn core's extraction (Magic, wiring capacitance) with the other blocks' schematics and estimated wire loads between them. Noise is a .noise estimate on the held circuit, and the mismatch rows of the offset bench run on the held circuit at tt with the clock stopped, so the doubler's ripple and its own mismatch are left out of them. The common-mode loop rows of the cmloops bench run on the held circuit too, at vtune = 0, the 6 kHz setting and vtune = VDD, and cmfb_pm_ff_hot_lv at ff with its low passives, 1.35 V and 70 C. signoff/heilo.toml ended in SIGNOFF OPEN, every failed row being on the pending list, and signoff/core.toml in SIGNOFF PASS. The table is printed by `tclsh tcl/results.tcl build/signoff/heilo/report.json` from that run.
+These figures are from the CI run (`bash .ci/run` on a clean clone) of commit ad688f2, which took 73 minutes on 8 cores and 487 CPU-minutes (user and system time of make test, as CI prints it), with nothing else running. Its specification check took 3745 s and its faults check 585 s. Every whole-channel row takes the drawn core's extraction (Magic, wiring capacitance) with the other blocks' schematics and estimated wire loads between them. Noise is a .noise estimate on the held circuit, and the mismatch rows of the offset bench run on the held circuit at tt with the clock stopped, so the doubler's ripple and its own mismatch are left out of them. The common-mode loop rows of the cmloops bench run on the held circuit too, at vtune = 0, the 6 kHz setting and vtune = VDD, and cmfb_pm_ff_hot_lv at ff with its low passives, 1.35 V and 70 C. signoff/heilo.toml ended in SIGNOFF OPEN, every failed row being on the pending list, and signoff/core.toml in SIGNOFF PASS. The table is printed by `tclsh tcl/results.tcl build/signoff/heilo/report.json` from that run.
 
 | Row | Worst figure, limit and corner | Status |
 |---|---|---|
@@ -50,7 +50,7 @@ These figures are from the CI run (`bash .ci/run` on a clean clone) of commit 7e
 | servo_pm | 63.4088 deg (at least 45) at ff_cold; 16 values from 63.409 to 70.495 | met |
 | cmfb_pm | 83.22201 deg (at least 45) at ff_cold; 16 values from 83.222 to 106.15 | met |
 | startup | 10 us (at most 20) at ff_cold; 8 values from 2.5182 to 10 | met |
-| model_fc | 0.922954 % (at most 5) at ss_cold; 4 values from 0.36694 to 0.92295 | met |
+| model_fc | 0.476495 % (at most 5) at ss_cold; 4 values from 0.302 to 0.4765 | met |
 | gm_x_typ | 386.561 mV (at least 380, at most 420) at tt | met |
 | gm_sink_margin | 89.55718 mV (at least 0) at ss_cold; 4 values from 89.557 to 301.29 | met |
 | node_g_v1 | 1.470901 nS (at most 12) at ff_cold; 4 values from 1.0956 to 1.4709 | met |
@@ -75,14 +75,14 @@ model/heilo.va is a Verilog-A model of the whole channel between the pins of hei
 
 The model bench (benches/model.tcl, row model_fc) takes every parameter fresh at the corner that signoff sets, from short runs of the blocks: G of heilo_gm against vgate and its cubic term from a DC sweep, the node conductances and excess phase from .ac runs, the cells' noise from .noise, C and series R from an .ac of heilo_caps, R_F and the TIA pole from heilo_front, and vgate, its ripple and the nodes' common modes from a clocked run of the drawn core with both CMFB cells and the capacitors. It then fits the model's corner at both tuning ends at the range bench's tones, fits the whole channel on transistors at the same tones with its clock held and vgate at the core run's level, and prints the larger error. The clock leaves the corner unchanged there: a held two-tone transient reads the range bench's clocked corner within 0.03% (doc/cpu.md). The parameter runs take about 4 minutes of CPU, the held transistors half a minute and the model a second. The planted fault triode_segments draws the triode of heilo_gm in sixteen segments in place of eight, which the model follows while the whole-channel benches simulate the drawn core, so it must fail model_fc.
 
-| Corner | Model corner, vtune = 0 / VDD (kHz) | Transistors (kHz) | Error, worst end |
+| Corner | Model corner, vtune = 0 / VDD (kHz) | Held transistors (kHz) | Error, worst end |
 |---|---|---|---|
-| tt | 1.2675 / 22.595 | 1.2625 / 22.676 | 0.40% |
-| ss_cold | 0.8794 / 20.456 | 0.8714 / 20.520 | 0.92% |
-| ss_hot | 0.9501 / 14.688 | 0.9431 / 14.732 | 0.74% |
-| ff_cold | 1.7142 / 32.559 | 1.7095 / 32.679 | 0.37% |
+| tt | 1.2675 / 22.595 | 1.2697 / 22.679 | 0.37% |
+| ss_cold | 0.8794 / 20.456 | 0.8836 / 20.523 | 0.48% |
+| ss_hot | 0.9501 / 14.688 | 0.9524 / 14.732 | 0.30% |
+| ff_cold | 1.7142 / 32.559 | 1.7152 / 32.686 | 0.39% |
 
-These are from the model bench in the CI run of commit 7ec7935, which still compared the model with the range bench's clocked two-tone runs. With the held transistors, `signoff sim` of the model bench on commit d06cb3c gives 0.37, 0.48, 0.30 and 0.39% at tt, ss_cold, ss_hot and ff_cold (doc/cpu.md). In the faults check of that CI run, the planted fault triode_segments reads the model's corner at tt at 0.665 and 11.99 kHz, 47.3% from the transistors, and model_fc fails at every corner. `make records` runs the model alone at every corner for the whole tuning curve and the linearity at 1 kHz, and checks three of their points on the transistors at tt (doc/records.md).
+These are from the model bench in the CI run of commit ad688f2. Against the range bench's clocked corners in the same run the errors are 0.40, 0.92, 0.74 and 0.37%, larger at the low end, where the range bench's transient fit reads the corner low (doc/cpu.md). In the faults check of the CI run of commit ad688f2, the planted fault triode_segments reads the model's corner at tt at 0.665 and 11.99 kHz, 47.6% from the transistors, and model_fc fails at every corner (46.8 to 48.0%). `make records` runs the model alone at every corner for the whole tuning curve and the linearity at 1 kHz, and checks three of their points on the transistors at tt (doc/records.md).
 
 ## Layout
 
