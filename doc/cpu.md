@@ -94,6 +94,6 @@ The .ac reads the low end 0.3 to 1.4% above the transient fits, because the tone
 | ss_hot | 0.9501 / 14.688 | 0.9524 / 14.732 | 0.30% | 26 |
 | ff_cold | 1.7142 / 32.559 | 1.7152 / 32.686 | 0.39% | 27 |
 
-With the planted fault on a patched copy of the same tree, the bench at tt reads model_fc as 47.6%.
+With the planted fault on a patched copy of the same tree, the bench at tt reads model_fc as 47.6%. The CI run of commit ad688f2 gave the same figures, and took 73 minutes on 8 cores and 487 CPU-minutes, of which 3745 s for the specification check and 585 s for the faults check.
 
 A looser time-step control of ngspice (trtol = 20 in place of 7) was tried on the clocked runs and left out. It cut their CPU by about a third, but raised vgate by 1.0 mV at vtune = 0 and 0.8 mV at vtune = VDD against runs at 7 and at a 10 ns step (ngspice run by hand on the range bench's clocked deck at tt with each end's tones, 0.5 ms, tree of commit d06cb3c), which moves the corner at vtune = 0 by about half a percent.
