@@ -30,8 +30,7 @@ bench::guard model {
     bench::open_held model_held
     set ends {}
     dict for {end run} [bench::end_runs] {
-        set vgate [dict get $values [expr {$end eq "low" ? "vgate_low" : "vgate_high"}]]
-        dict set ends $end [bench::held_fit $vgate [lindex $run 1]]
+        dict set ends $end [bench::held_fit [dict get $values vgate_$end] [lindex $run 1]]
     }
     session::stop
     set finished [model::cpu_seconds]
