@@ -96,4 +96,4 @@ The .ac reads the low end 0.3 to 1.4% above the transient fits, because the tone
 
 With the planted fault on a patched copy of the same tree, the bench at tt reads model_fc as 47.6%. The CI run of commit ad688f2 gave the same figures, and took 73 minutes on 8 cores and 487 CPU-minutes, of which 3745 s for the specification check and 585 s for the faults check.
 
-A looser time-step control of ngspice (trtol = 20 in place of 7) was tried on the clocked runs and left out. It cut their CPU by about a third, but raised vgate by 1.0 mV at vtune = 0 and 0.8 mV at vtune = VDD against runs at 7 and at a 10 ns step (ngspice run by hand on the range bench's clocked deck at tt with each end's tones, 0.5 ms, tree of commit d06cb3c), which moves the corner at vtune = 0 by about half a percent.
+A looser time-step control of ngspice (trtol = 20 in place of 7) was tried on the clocked runs and left out. It cut their CPU by about a third, but raised vgate by 1.0 mV at both tuning ends against the default of 7 at the same 50 ns step, and by 0.8 mV at vtune = VDD against a 10 ns step (ngspice run by hand on the range bench's clocked deck at tt with each end's tones, 0.5 ms, tree of commit d06cb3c; no 10 ns run was made at vtune = 0), which moves the corner at vtune = 0 by about half a percent.
